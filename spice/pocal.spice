@@ -1,0 +1,33 @@
+* POCAL: the levels above the leaf cells (the leaves are xschem schematics in xschem/,
+* netlisted to build/xschem/CELL.spice). Pins follow the plan's pin table.
+*
+* Bias currents from bmr (all 0.5-6 uA, named by their consumer):
+*   IB_AD  sourced by bmr into adiode (adiode holds an NMOS diode to VSS)
+*   IB_EA  sunk by bmr out of ea      (ea holds a PMOS diode to VSTORE)
+*   IB_TC  sunk by bmr out of tcomp, only while TRIM_EN is high
+*   IBL    sunk by bmr out of VOUT: the PTAT bleeder that is the regulator's minimum load
+
+* Rectifier: negative-voltage converter, then the active diode onto the store.
+.subckt rect BP BN VSTORE VSS IB_AD
+xnvc BP BN VNVC VSS nvc
+xad VNVC VSTORE VSS IB_AD adiode
+* estimated wire load of the VNVC route between the two cells (about 300 um of met2/met3)
+cw_vnvc VNVC VSS 30f
+.ends rect
+
+* Regulator: reference, error amplifier, current-mirror gate drive, pass device, trimmed
+* ladder and trim comparator. The loop is closed at the level above (FBL = ladder tap out,
+* FBE = amplifier input), so that a bench can break it for a loop-gain probe.
+.subckt regulator VSTORE VSS VOUT VREF VTRIM TRIM_EN TRIM_CLK C4 C3 C2 C1 C0 CMP IB_AD FBL FBE
+xbmr VSTORE VSS TRIM_EN IB_AD IB_EA IB_TC VOUT bmr
+xea VSTORE VSS IB_EA VREF FBE EAO ea
+xgd VSTORE VSS EAO PG gdrv
+xpass VSTORE PG VOUT pass
+xlad VSTORE VSS VOUT FBL C4 C3 C2 C1 C0 ladder
+xtc VSTORE VSS IB_TC VOUT VTRIM TRIM_CLK TRIM_EN CMP tcomp
+* estimated wire loads (routes between cells): PG runs to the wide pass array, VOUT sense
+* runs from the pass output to the ladder top, FB from the tree to the amplifier gate
+cw_pg PG VSS 50f
+cw_eao EAO VSS 20f
+cw_fb FBE VSS 15f
+.ends regulator
