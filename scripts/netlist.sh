@@ -5,9 +5,10 @@
 set -euo pipefail
 sch=$1; out=$2
 cell=$(basename "$sch" .sch)
-: "${PDK_ROOT:?PDK_ROOT is not set: point it at the folder that holds sky130A}"
-rc=$PDK_ROOT/sky130A/libs.tech/xschem/xschemrc
-[ -f "$rc" ] || { echo "netlist: no sky130A xschemrc under PDK_ROOT=$PDK_ROOT" >&2; exit 2; }
+: "${PDK_ROOT:?PDK_ROOT is not set: point it at the folder that holds the kit}"
+kit=${PDK:-sky130A}
+rc=$PDK_ROOT/$kit/libs.tech/xschem/xschemrc
+[ -f "$rc" ] || { echo "netlist: there is no kit '$kit' (no xschemrc) under PDK_ROOT=$PDK_ROOT" >&2; exit 2; }
 mkdir -p "$out" "${HOME:-/tmp}/.xschem"
 rm -f "$out/$cell.spice"
 log=$(xschem -n -s -q -x --rcfile "$rc" --tcl 'set top_is_subckt 1; set undo_type memory' \

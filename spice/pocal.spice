@@ -31,3 +31,23 @@ cw_pg PG VSS 50f
 cw_eao EAO VSS 20f
 cw_fb FBE VSS 15f
 .ends regulator
+
+* The macro: rectifier, regulator and the trim logic. The trim logic (rtl/trim_sar.sv) runs
+* as compiled Verilog in d_cosim (Icarus, image build/rtl/trim_cosim.vvp from `make rtl`);
+* bridges stand for its VSTORE-domain input buffers and output drivers: inputs switch at half
+* the rail, 1 ns input delay; 1 ns clock-to-output in the logic; outputs drive 0 / {vdd} with
+* 3 ns edges. The code drives the TRIM_CODE pins and, through the ladder's own VSTORE-supplied
+* buffers, the tap tree. FBL and FBE are one net (FB) here.
+.subckt pocal BP BN VSTORE VSS VOUT VREF VTRIM TRIM_EN TRIM_CLK RST_N TRIM_DONE
++ TRIM_CODE4 TRIM_CODE3 TRIM_CODE2 TRIM_CODE1 TRIM_CODE0
+xrect BP BN VSTORE VSS IB_AD rect
+xreg VSTORE VSS VOUT VREF VTRIM TRIM_EN TRIM_CLK TRIM_CODE4 TRIM_CODE3 TRIM_CODE2 TRIM_CODE1
++ TRIM_CODE0 CMP IB_AD FB FB regulator
+atin [TRIM_EN TRIM_CLK RST_N CMP] [d_en d_clk d_rstn d_cmp] pocal_in
+.model pocal_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n
+atsar [d_en d_clk d_rstn d_cmp] [d_done d_c4 d_c3 d_c2 d_c1 d_c0] pocal_sar
+.model pocal_sar d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/trim_cosim.vvp"] delay=1n
+atout [d_done d_c4 d_c3 d_c2 d_c1 d_c0] [TRIM_DONE TRIM_CODE4 TRIM_CODE3 TRIM_CODE2 TRIM_CODE1
++ TRIM_CODE0] pocal_out
+.model pocal_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=3n t_fall=3n
+.ends pocal

@@ -1,0 +1,204 @@
+#!/usr/bin/env python3
+"""Reduces the raw cases that a POCAL bench leaves in its run folder to the figures that the
+specification's rows name, and prints them as "name = number".
+
+A deck prints one line per measured case into its log (ngspice's standard output):
+
+    case QUANTITY VALUE [key=value ...]
+
+for example "case vout 0.60213 temp=-40 rail=1.4 load=120". A deck that needs a waveform
+writes it with ngspice's wrdata (pairs of columns: time, value). This module then takes the
+worst case of each quantity, as the table BENCHES says, and prints the figure. Anything
+missing or unreadable is an error (exit status 1): a figure is never made up.
+
+Usage (as a sign-off post script, run in the project's root):
+    python3 benches/figures.py BENCH [RUN_DIR]
+RUN_DIR defaults to $SIGNOFF_DIR. The deck's log is RUN_DIR/run.log.
+"""
+import math
+import os
+import sys
+
+
+class FigureError(Exception):
+    """A case or waveform is missing or cannot be read."""
+
+
+def parse_cases(text):
+    """Returns {quantity: [(value, {key: text}), ...]} from the 'case' lines of a log."""
+    cases = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words or words[0] != "case":
+            continue
+        if len(words) < 3:
+            raise FigureError(f"line {number}: a case line needs a quantity and a value: {line!r}")
+        quantity = words[1]
+        try:
+            value = float(words[2])
+        except ValueError:
+            raise FigureError(f"line {number}: {words[2]!r} is not a number") from None
+        if not math.isfinite(value):
+            raise FigureError(f"line {number}: {quantity} is {words[2]}")
+        tags = {}
+        for word in words[3:]:
+            key, sep, val = word.partition("=")
+            if not sep or not key:
+                raise FigureError(f"line {number}: {word!r} is not key=value")
+            tags[key] = val
+        cases.setdefault(quantity, []).append((value, tags))
+    return cases
+
+
+def values_of(cases, quantity, count=None):
+    """The values of one quantity; there must be at least one (exactly `count` if given)."""
+    found = [value for value, _ in cases.get(quantity, [])]
+    if not found:
+        raise FigureError(f"no case of {quantity!r} in the log")
+    if count is not None and len(found) != count:
+        raise FigureError(f"{len(found)} cases of {quantity!r} in the log, {count} expected")
+    return found
+
+
+def worst_deviation(values, target):
+    """The largest |value - target|."""
+    if not values:
+        raise FigureError("no values")
+    return max(abs(v - target) for v in values)
+
+
+def read_wrdata(path):
+    """Reads an ngspice wrdata file of one vector: returns (times, values)."""
+    if not os.path.isfile(path):
+        raise FigureError(f"no waveform file {path}")
+    times, values = [], []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            words = line.split()
+            if not words:
+                continue
+            if len(words) != 2:
+                raise FigureError(f"{path}:{number}: expected time and value, got {line.strip()!r}")
+            try:
+                t, v = float(words[0]), float(words[1])
+            except ValueError:
+                raise FigureError(f"{path}:{number}: not numbers: {line.strip()!r}") from None
+            if times and t < times[-1]:
+                raise FigureError(f"{path}:{number}: time runs backwards")
+            times.append(t)
+            values.append(v)
+    if len(times) < 2:
+        raise FigureError(f"{path}: fewer than two points")
+    return times, values
+
+
+def settle_time(times, values, start, band):
+    """Time from `start` until the waveform stays within `band` of its last value.
+
+    Zero if it never leaves the band after `start`; the whole remaining span if it is
+    still outside at the last point but one."""
+    if start < times[0] or start > times[-1]:
+        raise FigureError(f"start {start} lies outside the waveform ({times[0]} to {times[-1]})")
+    final = values[-1]
+    last_out = None
+    for t, v in zip(times, values):
+        if t >= start and abs(v - final) > band:
+            last_out = t
+    return 0.0 if last_out is None else last_out - start
+
+
+def overshoot(values):
+    """How far the waveform rises above its last value (zero if it never does)."""
+    return max(values) - values[-1]
+
+
+# Each bench: figure name -> how it is made from the cases.
+def _reg(cases, run_dir):
+    vout = values_of(cases, "vout", count=36)
+    return {
+        "vout_err_mv": 1e3 * worst_deviation(vout, 0.600),
+        "vout_untrimmed_err_mv": 1e3 * worst_deviation(values_of(cases, "vout_mid_before", count=1), 0.600),
+        "eao_headroom_mv": 1e3 * min(values_of(cases, "eao_headroom", count=3)),
+        "md_vds_mv": 1e3 * min(values_of(cases, "md_vds", count=3)),
+    }
+
+
+def _chain(cases, run_dir):
+    extremes = values_of(cases, "vout_max", count=1) + values_of(cases, "vout_min", count=1)
+    return {"vout_err_mv": 1e3 * worst_deviation(extremes, 0.600)}
+
+
+STARTUP_BAND = 10e-3  # the specification's settling band
+
+
+def window(times, values, start, stop):
+    """The part of a waveform from `start` to `stop` (both within it)."""
+    if start < times[0] or stop > times[-1] or stop <= start:
+        raise FigureError(f"window {start} to {stop} lies outside the waveform ({times[0]} to {times[-1]})")
+    kept = [(t, v) for t, v in zip(times, values) if start <= t <= stop]
+    if len(kept) < 2:
+        raise FigureError(f"fewer than two points from {start} to {stop}")
+    return [t for t, _ in kept], [v for _, v in kept]
+
+
+def _tag_float(tags, key):
+    try:
+        return float(tags[key])
+    except (KeyError, ValueError):
+        raise FigureError(f"a wave case needs a number {key}=") from None
+
+
+def _startup(cases, run_dir):
+    waves = cases.get("wave", [])
+    if len(waves) != 2:
+        raise FigureError("the startup log must name two power-ups (no load and 5 mA)")
+    over, settle = [], []
+    for _, tags in waves:
+        if "wave" not in tags:
+            raise FigureError("a wave case needs wave=FILE")
+        times, values = read_wrdata(os.path.join(run_dir, tags["wave"]))
+        start, ramp_end, stop = (_tag_float(tags, k) for k in ("start", "ramp_end", "stop"))
+        times, values = window(times, values, start, stop)
+        over.append(overshoot(values))
+        settle.append(settle_time(times, values, ramp_end, STARTUP_BAND))
+    return {
+        "overshoot_mv": 1e3 * max(over),
+        "settle_us": 1e6 * max(settle),
+        "ibias_ua": 1e6 * min(values_of(cases, "ibias", count=2)),
+    }
+
+
+BENCHES = {"reg": _reg, "chain": _chain, "startup": _startup}
+
+
+def figures(bench, run_dir):
+    if bench not in BENCHES:
+        raise FigureError(f"unknown bench {bench!r}; known: {', '.join(sorted(BENCHES))}")
+    log = os.path.join(run_dir, "run.log")
+    if not os.path.isfile(log):
+        raise FigureError(f"no log {log}")
+    with open(log, errors="replace") as handle:
+        cases = parse_cases(handle.read())
+    return BENCHES[bench](cases, run_dir)
+
+
+def main(argv):
+    if len(argv) not in (2, 3):
+        print("usage: figures.py BENCH [RUN_DIR]", file=sys.stderr)
+        return 2
+    run_dir = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", "")
+    if not run_dir:
+        print("figures: no run folder (give RUN_DIR or set SIGNOFF_DIR)", file=sys.stderr)
+        return 2
+    try:
+        result = figures(argv[1], run_dir)
+    except FigureError as error:
+        print(f"figures: {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,34 @@
+POCAL iq: quiescent current of the whole macro, no load, trim comparator off
+* The macro with its trim logic (d_cosim) at the corner's rail, RST_N released after 10 us,
+* TRIM_EN low, the beam at rest: VOUT regulates into its bleeder alone. The figure is the
+* VSTORE supply current averaged over the last 0.5 ms of a 1 ms transient.
+
+.include $ROOT/spice/pocal.spice
+
+vsup vsrc 0 {vdd}
+rsup vsrc VSTORE 0.1
+cstore VSTORE 0 22u
+vrst rsts 0 pwl(0 0 10u 0 10.005u {vdd})
+rrst rsts RST_N 1k
+vref vrefs 0 {vref}
+rvref vrefs VREF 1k
+vtrim vtrims 0 0.6
+rvtrim vtrims VTRIM 100
+rten TRIM_EN 0 1k
+rclk TRIM_CLK 0 1k
+cbeam BP BN 26.5n
+
+xdut BP BN VSTORE 0 VOUT VREF VTRIM TRIM_EN TRIM_CLK RST_N TRIM_DONE TRIM_CODE4 TRIM_CODE3 TRIM_CODE2 TRIM_CODE1 TRIM_CODE0 pocal
+
+cout VOUT vesr 1u
+resr vesr 0 0.05
+
+.control
+set num_threads=1
+save v(VOUT) i(vsup)
+tran 1u 1m 0 5u
+meas tran isup avg i(vsup) from=0.5m to=1m
+let iq = -isup*1e6
+echo "iq_ua = $&iq"
+.endc
+.end

@@ -1,0 +1,52 @@
+POCAL psrr: rejection from the store VSTORE to VOUT at 1 kHz, 5 mA load, loop closed, code 10000
+* A unit AC signal on the bench supply reaches the VSTORE pin through the source resistance
+* and the 22 uF store; the figure is taken against the pin itself.
+* Figure: psrr_1k_db = -20 log10 |v(VOUT)/v(VSTORE)| at 1 kHz.
+
+.include $ROOT/spice/pocal.spice
+
+* store: bench supply (AC source) through 1 ohm, with the 22 uF off-chip store
+vsup vsrc 0 dc {vdd} ac 1
+rsup vsrc VSTORE 1
+cstore VSTORE 0 22u
+* reference and tester target, each through a source impedance
+vref vrefs 0 {vref}
+rvref vrefs VREF 1k
+vtrim vtrims 0 0.6
+rvtrim vtrims VTRIM 100
+* trim off: enable and clock low through 1 kohm
+vten tens 0 0
+rten tens TRIM_EN 1k
+vclk clks 0 0
+rclk clks TRIM_CLK 1k
+* code 10000 (mid scale), VSTORE-level bits, each through 1 kohm (the logic's output)
+vc4 c4s 0 {vdd}
+rc4 c4s C4 1k
+vc3 c3s 0 0
+rc3 c3s C3 1k
+vc2 c2s 0 0
+rc2 c2s C2 1k
+vc1 c1s 0 0
+rc1 c1s C1 1k
+vc0 c0s 0 0
+rc0 c0s C0 1k
+* the comparator output drives the logic's input
+ccmp CMP 0 5f
+* IB_AD loaded as in the chain: the active diode's NMOS bias diode
+xmad IB_AD IB_AD 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* loop closed: ladder tap straight to the amplifier input
+xreg VSTORE 0 VOUT VREF VTRIM TRIM_EN TRIM_CLK C4 C3 C2 C1 C0 CMP IB_AD FB FB regulator
+
+* output: 1 uF with 10 mohm ESR off-chip, 5 mA resistive load (0.6 V / 5 mA)
+cout VOUT vesr 1u
+resr vesr 0 0.01
+rload VOUT 0 120
+
+.control
+set num_threads=1
+ac dec 10 100 10k
+let rej = -db(v(VOUT)/v(VSTORE))
+meas ac psrr_1k_db find rej at=1k
+.endc
+.end

@@ -1,0 +1,72 @@
+* POCAL trim bench: the successive-approximation search of trim_sar (SystemVerilog, run by
+* Icarus through d_cosim inside the pocal macro) with the transistor regulator, ladder and
+* trim comparator. Trim conditions of the specification, held by the deck at every corner:
+* 27 C, store at 1.6 V, 1 mA load, VTRIM forced to 0.600 V, TRIM_CLK 100 kHz.
+* Prints trim_err_mv = |VOUT - VTRIM| after the search (settled), trim_code (the final code),
+* vout_mid_err_mv = VOUT - 0.600 V at code 10000 before the search (information).
+.include $ROOT/spice/pocal.spice
+
+* store: a 1.6 V supply through 0.5 ohm into the 22 uF store (10 mohm ESR)
+vsup sup 0 1.6
+rsup sup vstore 0.5
+cst vstore cst_n 22u
+rcst cst_n 0 10m
+* beam at rest: its 26.5 nF across the terminals, 100 Mohm to ground as the DC path
+cbeam bp bn 26.5n
+rbp bp 0 100meg
+rbn bn 0 100meg
+* output: 1 uF with 50 mohm ESR, 1 mA load (600 ohm at 0.6 V)
+cout vout cout_n 1u
+rcout cout_n 0 50m
+rload vout 0 600
+* reference 0.5 V through 10 kohm
+vvref vref_s 0 {vref}
+rvref vref_s vref 10k
+* tester: VTRIM through 1 kohm; logic inputs through 100 ohm with 5 ns edges.
+* TRIM_CLK rises at 5 us + n x 10 us; RST_N is released at 10 us; TRIM_EN rises at 20 us,
+* so the search starts on the edge at 25 us and its five decisions fall at 65 ... 225 us.
+vvtrim vtrim_s 0 0.6
+rvtrim vtrim_s vtrim 1k
+vclk clk_s 0 pulse(0 1.6 5u 5n 5n 4.995u 10u)
+rclk clk_s trim_clk 100
+vrst rst_s 0 pwl(0 0 10u 0 10.005u 1.6)
+rrst rst_s rst_n 100
+ven en_s 0 pwl(0 0 20u 0 20.005u 1.6)
+ren en_s trim_en 100
+* tester pin loads
+ctclk trim_clk 0 5p
+ctrst rst_n 0 5p
+cten trim_en 0 5p
+
+xpocal bp bn vstore 0 vout vref vtrim trim_en trim_clk rst_n trim_done
++ trim_code4 trim_code3 trim_code2 trim_code1 trim_code0 pocal
+
+.save v(vout) v(vtrim) v(vstore) v(trim_done) v(trim_code4) v(trim_code3) v(trim_code2)
++ v(trim_code1) v(trim_code0) v(trim_clk) v(trim_en)
+
+.control
+set num_threads=1
+option temp=27
+tran 20n 295u 0 100n
+* the search must finish: no TRIM_DONE, no figure
+meas tran t_done when v(trim_done)=0.8 rise=1
+meas tran vout_mid avg v(vout) from=15u to=19u
+* VOUT settles 40 us after the last decision, then is averaged over 20 us (two clock periods);
+* a search that ends too late leaves the window past the run's end, and the measure fails
+let t1 = t_done + 40u
+let t2 = t_done + 60u
+meas tran vout_end avg v(vout) from=$&t1 to=$&t2
+meas tran vtrim_end avg v(vtrim) from=$&t1 to=$&t2
+meas tran c4 find v(trim_code4) at=$&t2
+meas tran c3 find v(trim_code3) at=$&t2
+meas tran c2 find v(trim_code2) at=$&t2
+meas tran c1 find v(trim_code1) at=$&t2
+meas tran c0 find v(trim_code0) at=$&t2
+let err = abs(vout_end - vtrim_end) * 1000
+let code = (c4 gt 0.8) * 16 + (c3 gt 0.8) * 8 + (c2 gt 0.8) * 4 + (c1 gt 0.8) * 2 + (c0 gt 0.8)
+let mid = (vout_mid - 0.6) * 1000
+echo "trim_err_mv = $&err"
+echo "trim_code = $&code"
+echo "vout_mid_err_mv = $&mid"
+.endc
+.end

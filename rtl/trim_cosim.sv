@@ -1,0 +1,22 @@
+// trim_cosim: the d_cosim view of trim_sar for ngspice (Icarus, simulation="ivlng").
+// One input vector and one output vector, so that the bit order is the same for every
+// co-simulator. d_cosim lists a vector's bits MSB first:
+//   inputs  IN  = {TRIM_EN, TRIM_CLK, RST_N, CMP}
+//   outputs OUT = {TRIM_DONE, TRIM_CODE[4], ..., TRIM_CODE[0]}
+`timescale 1ns / 1ps
+module trim_cosim (
+    input  logic [3:0] IN,
+    output logic [5:0] OUT
+);
+  logic [4:0] code;
+  logic       done;
+  trim_sar u_sar (
+      .TRIM_CLK (IN[2]),
+      .RST_N    (IN[1]),
+      .TRIM_EN  (IN[3]),
+      .CMP      (IN[0]),
+      .TRIM_CODE(code),
+      .TRIM_DONE(done)
+  );
+  assign OUT = {done, code};
+endmodule

@@ -1,0 +1,146 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -600 -400 0 0 {name=p1 lab=VNVC}
+C {iopin.sym} -600 -360 0 0 {name=p2 lab=VSTORE}
+C {iopin.sym} -600 -320 0 0 {name=p3 lab=VSS}
+C {iopin.sym} -600 -280 0 0 {name=p4 lab=IB}
+T {adiode: 5 V PMOS switch VNVC to VSTORE, gated by a gate-coupled common-gate comparator (MPA-MPB)} -600 -760 0 0 0.3 0.3 {}
+T {Turns on at +9..+13 mV (MNH added), off at -0.3..-1.4 mV; 5 V parts wherever a node can reach VNVC (up to VSTORE + 0.9 V while the store is empty)} -600 -730 0 0 0.3 0.3 {}
+T {MNB: 8 units of W 1 L 2 (mult): diode for the 0.5 uA from bmr (62 nA a unit, weak inversion); every NMOS mirror here uses this unit} 40 -90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MNB L=2 W=1 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=IB}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=IB}
+C {lab_pin.sym} 20 30 0 1 {name=l3 lab=VSS}
+C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
+T {MNA: 4 units: bias of the reference side MPA} 440 -90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MNA L=2 W=1 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 -30 0 1 {name=l5 lab=NG1}
+C {lab_pin.sym} 380 0 0 0 {name=l6 lab=IB}
+C {lab_pin.sym} 420 30 0 1 {name=l7 lab=VSS}
+C {lab_pin.sym} 420 0 0 1 {name=l8 lab=VSS}
+T {MNS: 4 units, equal to MNA: with the switch on the pair trips near 0 mV (turn-off -0.3 to -1.4 mV over the corners and 1.4-1.8 V)} 840 -90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MNS L=2 W=1 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 -30 0 1 {name=l9 lab=YC}
+C {lab_pin.sym} 780 0 0 0 {name=l10 lab=IB}
+C {lab_pin.sym} 820 30 0 1 {name=l11 lab=VSS}
+C {lab_pin.sym} 820 0 0 1 {name=l12 lab=VSS}
+T {MNH: 1 unit(s) added while the switch is off: sink 5/4 of MPA, turn-on threshold n UT ln(5/4): +9 to +13 mV over the corners and 1.4-1.8 V} 1240 -90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MNH L=2 W=1 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 -30 0 1 {name=l13 lab=YH}
+C {lab_pin.sym} 1180 0 0 0 {name=l14 lab=IB}
+C {lab_pin.sym} 1220 30 0 1 {name=l15 lab=VSS}
+C {lab_pin.sym} 1220 0 0 1 {name=l16 lab=VSS}
+T {MNHS: W 1 L 0.5 switch: adds MNH while OFF is high (hysteresis on the rising side only)} 1640 -90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=MNHS L=0.5 W=1 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 -30 0 1 {name=l17 lab=YC}
+C {lab_pin.sym} 1580 0 0 0 {name=l18 lab=OFF}
+C {lab_pin.sym} 1620 30 0 1 {name=l19 lab=YH}
+C {lab_pin.sym} 1620 0 0 1 {name=l20 lab=VSS}
+T {MPA: 5 V pfet, 2 units of W 5 L 1, common-gate reference diode at VSTORE; 5 V part: its pair mate sees VNVC up to VSTORE + 0.7 V} 2040 -90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2000 0 0 0 {name=MPA L=1 W=5 nf=1 mult=2 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2020 30 0 1 {name=l21 lab=NG1}
+C {lab_pin.sym} 1980 0 0 0 {name=l22 lab=NG1}
+C {lab_pin.sym} 2020 -30 0 1 {name=l23 lab=VSTORE}
+C {lab_pin.sym} 2020 0 0 1 {name=l24 lab=VSTORE}
+T {MPB: 5 V pfet, 2 units as MPA, common-gate input, source and own n-well at VNVC: gate-coupled pair with MPA; OUT1 swings to VNVC} 40 210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 300 0 0 {name=MPB L=1 W=5 nf=1 mult=2 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 330 0 1 {name=l25 lab=OUT1}
+C {lab_pin.sym} -20 300 0 0 {name=l26 lab=NG1}
+C {lab_pin.sym} 20 270 0 1 {name=l27 lab=VNVC}
+C {lab_pin.sym} 20 300 0 1 {name=l28 lab=VNVC}
+T {MNC: 5 V nfet W 2 L 1 cascode, gate at VSTORE: keeps YC below VSTORE - Vth so the 1.8 V sinks never see VNVC} 440 210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 300 0 0 {name=MNC L=1 W=2 nf=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 420 270 0 1 {name=l29 lab=OUT1}
+C {lab_pin.sym} 380 300 0 0 {name=l30 lab=VSTORE}
+C {lab_pin.sym} 420 330 0 1 {name=l31 lab=YC}
+C {lab_pin.sym} 420 300 0 1 {name=l32 lab=VSS}
+T {MPD: 5 V pfet, one unit of MPA (W 5 L 1) at the same current density: trips when OUT1 = NG1, so MPB sits at the Vsd of MPA at the decision (no supply-dependent offset); thick gate takes OUT1 up to VNVC} 840 210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 300 0 0 {name=MPD L=1 W=5 nf=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 820 330 0 1 {name=l33 lab=OUT2}
+C {lab_pin.sym} 780 300 0 0 {name=l34 lab=OUT1}
+C {lab_pin.sym} 820 270 0 1 {name=l35 lab=VSTORE}
+C {lab_pin.sym} 820 300 0 1 {name=l36 lab=VSTORE}
+T {MND: 2 units (0.12 uA, half of MNA, as MPD is half of MPA): pulls OUT2 low while VNVC wins} 1240 210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=MND L=2 W=1 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 270 0 1 {name=l37 lab=OUT2}
+C {lab_pin.sym} 1180 300 0 0 {name=l38 lab=IB}
+C {lab_pin.sym} 1220 330 0 1 {name=l39 lab=VSS}
+C {lab_pin.sym} 1220 300 0 1 {name=l40 lab=VSS}
+T {MPT1: W 0.42 L 2 pull-up of the input stage on OUT2 (slow edges, us at small overdrive): small and long to limit the crowbar current} 1640 210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 300 0 0 {name=MPT1 L=2 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 330 0 1 {name=l41 lab=OUTB}
+C {lab_pin.sym} 1580 300 0 0 {name=l42 lab=OUT2}
+C {lab_pin.sym} 1620 270 0 1 {name=l43 lab=VSTORE}
+C {lab_pin.sym} 1620 300 0 1 {name=l44 lab=VSTORE}
+T {MNT1: W 0.42 L 1 lower stack of a half Schmitt trigger (falling output only)} 2040 210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 300 0 0 {name=MNT1 L=1 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 270 0 1 {name=l45 lab=SN}
+C {lab_pin.sym} 1980 300 0 0 {name=l46 lab=OUT2}
+C {lab_pin.sym} 2020 330 0 1 {name=l47 lab=VSS}
+C {lab_pin.sym} 2020 300 0 1 {name=l48 lab=VSS}
+T {MNT2: W 0.42 L 1 Schmitt trigger, lower stack} 40 510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MNT2 L=1 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 570 0 1 {name=l49 lab=OUTB}
+C {lab_pin.sym} -20 600 0 0 {name=l50 lab=OUT2}
+C {lab_pin.sym} 20 630 0 1 {name=l51 lab=SN}
+C {lab_pin.sym} 20 600 0 1 {name=l52 lab=VSS}
+T {MNT3: W 1 L 0.5 feedback: with OUTB high (switch on) it raises the trip for OUT2 rising, so the gate kick and the slow resolve of OUT2 cannot toggle the switch; no PMOS feedback half, whose midpoint would float below VSS} 440 510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 600 0 0 {name=MNT3 L=0.5 W=1 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 570 0 1 {name=l53 lab=VSTORE}
+C {lab_pin.sym} 380 600 0 0 {name=l54 lab=OUTB}
+C {lab_pin.sym} 420 630 0 1 {name=l55 lab=SN}
+C {lab_pin.sym} 420 600 0 1 {name=l56 lab=VSS}
+T {MPI2: W 1 L 0.15: OFF, high while the switch is off (drives MNHS and the buffer)} 840 510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 600 0 0 {name=MPI2 L=0.15 W=1 nf=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 630 0 1 {name=l57 lab=OFF}
+C {lab_pin.sym} 780 600 0 0 {name=l58 lab=OUTB}
+C {lab_pin.sym} 820 570 0 1 {name=l59 lab=VSTORE}
+C {lab_pin.sym} 820 600 0 1 {name=l60 lab=VSTORE}
+T {MNI2: W 0.5 L 0.15} 1240 510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=MNI2 L=0.15 W=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 570 0 1 {name=l61 lab=OFF}
+C {lab_pin.sym} 1180 600 0 0 {name=l62 lab=OUTB}
+C {lab_pin.sym} 1220 630 0 1 {name=l63 lab=VSS}
+C {lab_pin.sym} 1220 600 0 1 {name=l64 lab=VSS}
+T {MPI3: W 6 L 0.15 buffer, taper about 5} 1640 510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 600 0 0 {name=MPI3 L=0.15 W=6 nf=2 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 630 0 1 {name=l65 lab=ON}
+C {lab_pin.sym} 1580 600 0 0 {name=l66 lab=OFF}
+C {lab_pin.sym} 1620 570 0 1 {name=l67 lab=VSTORE}
+C {lab_pin.sym} 1620 600 0 1 {name=l68 lab=VSTORE}
+T {MNI3: W 3 L 0.15 buffer} 2040 510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 600 0 0 {name=MNI3 L=0.15 W=3 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 570 0 1 {name=l69 lab=ON}
+C {lab_pin.sym} 1980 600 0 0 {name=l70 lab=OFF}
+C {lab_pin.sym} 2020 630 0 1 {name=l71 lab=VSS}
+C {lab_pin.sym} 2020 600 0 1 {name=l72 lab=VSS}
+T {MPI4: W 30 L 0.15 gate driver: charges the switch gate (about 1 pF) in a few ns} 40 810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 900 0 0 {name=MPI4 L=0.15 W=30 nf=6 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 930 0 1 {name=l73 lab=GSW}
+C {lab_pin.sym} -20 900 0 0 {name=l74 lab=ON}
+C {lab_pin.sym} 20 870 0 1 {name=l75 lab=VSTORE}
+C {lab_pin.sym} 20 900 0 1 {name=l76 lab=VSTORE}
+T {MNI4: W 15 L 0.15 gate driver: pulls GSW to VSS, switch on with Vsg = VNVC} 440 810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 900 0 0 {name=MNI4 L=0.15 W=15 nf=3 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 870 0 1 {name=l77 lab=GSW}
+C {lab_pin.sym} 380 900 0 0 {name=l78 lab=ON}
+C {lab_pin.sym} 420 930 0 1 {name=l79 lab=VSS}
+C {lab_pin.sym} 420 900 0 1 {name=l80 lab=VSS}
+T {MSW: 5 V pfet W 400 L 0.5 (20 fingers), n-well at VSTORE: the switch; its body diode rectifies while the store is empty; drop 10-11 mV at 240 uA} 840 810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 900 0 0 {name=MSW L=0.5 W=400 nf=20 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 820 930 0 1 {name=l81 lab=VNVC}
+C {lab_pin.sym} 780 900 0 0 {name=l82 lab=GSW}
+C {lab_pin.sym} 820 870 0 1 {name=l83 lab=VSTORE}
+C {lab_pin.sym} 820 900 0 1 {name=l84 lab=VSTORE}
+T {cw_out1: estimated wire load, comparator output (about 30 um)} 1240 810 0 0 0.2 0.2 {}
+C {capa.sym} 1200 900 0 0 {name=cw_out1 m=1 value=5f}
+C {lab_pin.sym} 1200 870 0 1 {name=l85 lab=OUT1}
+C {lab_pin.sym} 1200 930 0 1 {name=l86 lab=VSS}
+T {cw_gsw: estimated wire load of the switch gate route (about 200 um)} 1640 810 0 0 0.2 0.2 {}
+C {capa.sym} 1600 900 0 0 {name=cw_gsw m=1 value=30f}
+C {lab_pin.sym} 1600 870 0 1 {name=l87 lab=GSW}
+C {lab_pin.sym} 1600 930 0 1 {name=l88 lab=VSS}
