@@ -87,3 +87,28 @@ back; README's results table gives each row's present figure and the run that ma
      - RST_N held low until 10 µs after the ramp (a datasheet requirement); the code reaches
        the tree through the ladder's VSTORE-supplied buffers.
      - ``startup`` bench (``startup_overshoot``, ``startup_settle``, ``bias_startup``)
+
+Changes to the plan made while building
+---------------------------------------
+
+Each was forced by a simulated failure, recorded with its cause in ``doc/failures.md``; none
+changes the architecture (blocks, pins, the load-tracking drive), and none eases a limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 48
+
+   * - Plan
+     - Built
+     - Why
+   * - pass pfet_01v8_lvt at L 0.35 µm, W ≈ 2 mm (R6)
+     - L 1 µm, 3 mm as 30 blocks of W 100; PG diode W 15 L 1 (still 200:1)
+     - L 0.35 leaked ≈ 256 µA at ff, 85 °C (the bleeder is 6 µA); at L 1 and 2 mm the array
+       could not charge the 1 µF fast enough on a 5 mA start-up at ss, −40 °C (112 µs)
+   * - ``ea`` tail 6 µA (R7), mirror diodes as sized by the first cut
+     - tail 7 µA; FB-side mirror W 16 L 8 (W/L 2, as the VREF side)
+     - phase margin at ff, 85 °C, 5 mA after the pass grew; 6 mV of offset drift at ff, 85 °C
+       from unequal mirror Vgs
+   * - FB pole ≥ 3 MHz from tree switches ≤ 5 kΩ; feed-forward capacitor in reserve (R7)
+     - the reserve used: 2.1 pF MIM from VOUT to FB
+     - the string's 140 kΩ Thevenin resistance alone puts the FB pole near 2.2 MHz

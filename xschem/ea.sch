@@ -17,8 +17,8 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VSTORE}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=IB}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=IB}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VSTORE}
-T {MPT: 6 x MPB (mult 6, equal units: the model bins on total W, so W 12 nf 6 would not match) - 6 uA tail, Vsd,sat 0.1 V} 340 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=MPT L=1 W=2 nf=1 mult=6 model=pfet_01v8_lvt spiceprefix=X}
+T {MPT: 7 x MPB (mult 7, equal units: W 14 nf 7 would not match the diode) - 7 uA tail: the EAO pole grows with it while A1 does not (phase margin at ff, 85 C, 5 mA), Vsd,sat 0.1 V} 340 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=MPT L=1 W=2 nf=1 mult=7 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=l5 lab=VSTORE}
 C {lab_pin.sym} 380 0 0 0 {name=l6 lab=IB}
 C {lab_pin.sym} 420 30 0 1 {name=l7 lab=TAIL}

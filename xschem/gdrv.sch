@@ -9,8 +9,8 @@ C {iopin.sym} -400 -500 0 0 {name=p1 lab=VSTORE}
 C {iopin.sym} -400 -400 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -300 0 0 {name=p3 lab=EAO}
 C {opin.sym} -400 -200 0 0 {name=p4 lab=PG}
-T {MMD: W 10 L 0.5 nf 2 - 0.02-25 uA; W/L 20 keeps it in weak-moderate inversion (loop gm follows load), and EAO low at 5 mA, ss -40 C} -60 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MMD L=0.5 W=10 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+T {MMD: W 10 L 0.35 nf 2 - 0.02-40 uA; W/L 29 keeps it in weak-moderate inversion (loop gm follows load) and carries the 40 uA of a 5 mA start-up at ss -40 C; L 0.35 keeps its gate capacitance on EAO small (the EAO pole sets the phase margin at ff, 85 C, 5 mA)} -60 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MMD L=0.35 W=10 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=PG}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=EAO}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=NS}
@@ -20,8 +20,8 @@ C {sky130_fd_pr/res_high_po.sym} 400 0 0 0 {name=RS W=0.69 L=20 model=res_high_p
 C {lab_pin.sym} 400 -30 0 0 {name=l5 lab=NS}
 C {lab_pin.sym} 400 30 0 0 {name=l6 lab=VSS}
 C {lab_pin.sym} 380 0 0 0 {name=l7 lab=VSS}
-T {MPD: W 10 L 1 - PG diode, 1/200 of the pass (same L, same model bin); no standing current (it would be copied x200 into VOUT)} 740 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 0 0 0 {name=MPD L=1 W=10 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {MPD: W 15 L 1 - PG diode, 1/200 of the 3 mm pass (same L); no standing current (it would be copied x200 into VOUT)} 740 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 0 0 0 {name=MPD L=1 W=15 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 1 {name=l8 lab=VSTORE}
 C {lab_pin.sym} 780 0 0 0 {name=l9 lab=PG}
 C {lab_pin.sym} 820 30 0 1 {name=l10 lab=PG}

@@ -15,3 +15,65 @@ Each entry: what failed, its cause, and the fix. Newest last.
    the deck is read. Fix: the chain bench holds the store through a tester relay (a bench
    switch, off-chip) from a source whose value is a parameter, and opens the relay 1 us into
    the beam run.
+3. **A worst-of-six that left cases out.** The first loop-gain bench printed a phase margin
+   from four of its six cases when two had no crossover. Cause: a failed `meas` keeps its old
+   value. Fix: each case's measures get placeholder values first, and the bench prints its
+   figures only when all six cases measured; a run with the loop forced open printed none.
+4. **Two power-ups, one logic simulation.** The start-up bench first ran its two loads as two
+   transients separated by `reset`; the second one found the trim logic dead ("This VVP
+   simulation has already run and can not be reused"), and a d_cosim image that fails to load
+   only warns. Cause: Icarus under d_cosim cannot be restarted within one ngspice run. Fix:
+   one transient holds both power-ups (no load, then a full power-down with the 5 mA load
+   switched on, then the second ramp), and the figures are taken in two windows.
+5. **A waveform file that lost its name.** `wrdata startup_vout_$r.txt`
+   wrote `startup_vout_`: ngspice read `$r.txt` as one variable name. Fix: file names with no
+   dot after a variable.
+
+## Leaf cells
+
+6. **Sky130 devices and total width.** A pass device drawn as W 2000 nf 400 was refused
+   ("could not find a valid modelname"), and a tail drawn as W 12 nf 6 behaved as a different
+   device from its W 2 diode (Vth 53 mV higher, 3.8 µA for 6). Cause: the kit's models are
+   chosen by the instance's total width. Fix: ratios are built from identical units (mult on
+   a kit device, or repeated instances), no instance wider than 100 µm.
+7. **Pass-device leakage far above the plan's estimate.** A 2 mm pfet_01v8_lvt pass at
+   L 0.35 µm leaked about 256 µA at ff, 85 °C, 1.8 V with Vsg = 0, and VOUT rose to 1.79 V at
+   no load (the plan estimated 0.1–3.5 µA). Fix: pass and PG diode at L 1 µm; the 2 mm array
+   then leaks about 1.9 µA against the 6 µA bleeder there.
+8. **Error-amplifier loads with too much Vgs.** nfet mirror loads of W 2 L 4 had Vgs 0.80 V at
+   ff, 85 °C, which put the input pair in triode. Fix: W/L 2 (W 8 L 4).
+9. **Plain pfet output mirror.** pfet_01v8 at W 2 L 4 needs Vsg 1.42–1.48 V: no headroom at
+   1.4 V. Fix: pfet_01v8_lvt.
+10. **Floating wire-load node.** A wire-load capacitor in `pass` went to VSS, which is not a
+    pin of that cell; ngspice returned a false operating point (1 A from VSTORE, VOUT at 0)
+    with no error. Fix: every wire load goes to a pin net of its cell (the PG bus load to
+    VSTORE).
+11. **Offset drift of the error amplifier at ff, 85 °C.** After trim, VOUT fell 4 mV from 27
+    to 85 °C at ff (11.2 mV worst on one mismatch sample, against 10 mV). Cause: the two
+    mirror diodes of the symmetrical OTA had different Vgs (MN1 W 8 L 4 at 0.63 V, MN2 W 8
+    L 8 at 0.69 V), so the FB-side input device had 0.13 V of Vsd at ff, 85 °C, where the
+    tail node sits low, and neared triode: 6 mV of input offset. Fix: MN2 and MN2O at W 16
+    L 8 (W/L 2, as MN1): the offset then moves 0.7 mV from 27 to 85 °C, and the worst sample
+    at ff_hot reads 5.5 mV.
+12. **Trim comparator bias diode.** First drawn as pfet_01v8 W 2 L 4, its Vsg was 1.23 V,
+    leaving the reference's IB_TC sink 0.37 V. Fix: lvt diode and tail (Vsg 0.50–0.66 V).
+13. **Comparator preamp sizing.** Weak inversion was assumed (Id/gm ≈ 34 mV), but the lvt
+    pair at W/L 50 and 2 µA sat at 54 mV. Fix: W/L 200 (49 mV), and the designed threshold
+    re-derived from the simulated Id/gm (a 2.37% load ratio, not 3.4%).
+14. **Comparator offset.** σ was 0.67 mV with 4 µm² latch inputs, the latch offset divided by
+    the preamp gain dominating. Fix: 16 µm² latch inputs and 4 µm² cross-coupled devices:
+    0.53 mV on 20 samples.
+15. **FB pole of the 1 MΩ ladder.** The string's 140 kΩ Thevenin resistance into about
+    0.5 pF of amplifier input gives about 2.2 MHz, below the 3 MHz of the plan. Fix: the
+    plan's reserve, a 2.1 pF MIM capacitor from VOUT to FB, which makes the divider flat.
+16. **False comparator glitches from a coarse time step.** A threshold ramp with 5 ns steps
+    showed 10 ns glitches of CMP after clock edges that vanish at 0.2 ns steps. Fix:
+    thresholds are read mid-cycle, not at the first transition.
+17. **Slow start with 5 mA at ss, −40 °C.** VOUT settled 112 µs after the end of the rail ramp
+    (limit 100 µs). Cause: with the 2 mm pass the array gives only about 6.5 mA there: PG
+    cannot fall below I/G_MAX + Vds,sat(MD), so only about 1.5 mA is left to charge the 1 µF
+    while the load draws up to 5 mA. Fix: a 3 mm pass (30 blocks) with a W 15 diode (still
+    200:1), settling in 93 µs. The larger PG capacitance then cost phase margin at ff, 85 °C,
+    5 mA (44.5°), recovered by a shorter driver (MMD W 10 L 0.35, less gate capacitance on
+    EAO) and a 7 µA amplifier tail (the EAO pole grows with the tail current, A1 does not):
+    47.6°, with the quiescent current at 23.1 µA.
