@@ -12,6 +12,16 @@ import figures as f  # noqa: E402
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
 
+def run_folder(tmp_path, case):
+    """A run folder as a bench leaves it: the case's log as run.log, with its waveforms."""
+    import shutil
+    source = os.path.join(CASES, case)
+    for name in os.listdir(source):
+        target = "run.log" if name == "run_log.txt" else name
+        shutil.copy(os.path.join(source, name), tmp_path / target)
+    return str(tmp_path)
+
+
 def test_parse_cases_reads_values_and_tags():
     cases = f.parse_cases("noise\ncase vout 0.601 temp=-40 rail=1.4\ncase vout 5.9e-1\n")
     assert [v for v, _ in cases["vout"]] == [0.601, 0.59]
@@ -88,8 +98,8 @@ def test_read_wrdata_known_file_and_bad_files(tmp_path):
         f.read_wrdata(str(back))
 
 
-def test_reg_figures_from_a_written_log():
-    result = f.figures("reg", os.path.join(CASES, "reg_run"))
+def test_reg_figures_from_a_written_log(tmp_path):
+    result = f.figures("reg", run_folder(tmp_path, "reg_run"))
     # the log holds VOUT between 0.5962 (at -40 C, 1.4 V, 5 mA) and 0.6031 V
     assert result["vout_err_mv"] == pytest.approx(3.8)
     assert result["vout_untrimmed_err_mv"] == pytest.approx(6.5)
@@ -110,8 +120,8 @@ def test_chain_worst_of_max_and_min_in_both_orders(tmp_path):
     assert f.figures("chain", str(tmp_path))["vout_err_mv"] == pytest.approx(7.0)
 
 
-def test_startup_figures_from_a_written_waveform():
-    result = f.figures("startup", os.path.join(CASES, "startup_run"))
+def test_startup_figures_from_a_written_waveform(tmp_path):
+    result = f.figures("startup", run_folder(tmp_path, "startup_run"))
     # first power-up: 20 mV over its final value until 30 us after the ramp; second: 5 mV,
     # inside the 10 mV band; the 0.9 V spike between the windows must not count
     assert result["overshoot_mv"] == pytest.approx(20.0)
@@ -149,9 +159,11 @@ def test_startup_refuses_missing_or_garbled_waves(tmp_path, cases):
 def test_missing_log_unknown_bench_and_cli(tmp_path, capsys):
     with pytest.raises(f.FigureError):
         f.figures("reg", str(tmp_path))
+    (tmp_path / "reg").mkdir()
+    reg = run_folder(tmp_path / "reg", "reg_run")
     with pytest.raises(f.FigureError):
-        f.figures("nobench", os.path.join(CASES, "reg_run"))
+        f.figures("nobench", reg)
     assert f.main(["figures.py", "chain", str(tmp_path)]) == 1
     assert f.main(["figures.py"]) == 2
-    assert f.main(["figures.py", "reg", os.path.join(CASES, "reg_run")]) == 0
+    assert f.main(["figures.py", "reg", reg]) == 0
     assert "vout_err_mv = 3.8" in capsys.readouterr().out
