@@ -34,17 +34,13 @@ vdds vdds 0 {vdd}
 .control
 set num_threads=1
 tran 0.2u 24.82m 0 1u
-let pin = v(bp,bn)*i(vsb)
-let pout = v(vst)*i(vsm)
+let pin_uw = v(bp,bn)*i(vsb)*1e6
+let pout_uw = v(vst)*i(vsm)*1e6
 let tstart = 2/483.5
 let tstop = 12/483.5
-meas tran p_beam avg pin from=$&tstart to=$&tstop
-meas tran p_net avg pout from=$&tstart to=$&tstop
-let p_beam_uw = p_beam*1e6
-let p_net_uw = p_net*1e6
-let eff_pct = 100*p_net/p_beam
-echo "p_beam_uw = $&p_beam_uw"
-echo "p_net_uw = $&p_net_uw"
+meas tran p_beam_uw avg pin_uw from=$&tstart to=$&tstop
+meas tran p_net_uw avg pout_uw from=$&tstart to=$&tstop
+let eff_pct = 100*p_net_uw/p_beam_uw
 echo "eff_pct = $&eff_pct"
 .endc
 .end

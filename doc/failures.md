@@ -77,3 +77,31 @@ Each entry: what failed, its cause, and the fix. Newest last.
     5 mA (44.5°), recovered by a shorter driver (MMD W 10 L 0.35, less gate capacitance on
     EAO) and a 7 µA amplifier tail (the EAO pole grows with the tail current, A1 does not):
     47.6°, with the quiescent current at 23.1 µA.
+18. **Reference headroom.** A pfet_01v8 mirror in `bmr` needed Vsg 1.10–1.15 V at ss, −40 °C,
+    leaving its NMOS 0.2 V at 1.4 V. Fix: pfet_01v8_lvt mirror.
+19. **Reference start-up stuck half on.** At ss_cold 1.4 V and ff_hot 1.8 V the start-up
+    stayed half on in the operating point and the core ran at 2–4× its current. Cause: the
+    start-up's pull-up was too strong. Fix: a weak pull-up (W 0.42, two L 15 in series) and a
+    W 4 L 0.5 detector.
+20. **A device outside the model's range.** pfet_01v8 at L 30 is refused by the models. Fix:
+    two L 15 devices in series.
+21. **Reference slow or stuck on the rail ramp.** It did not start at ss_cold and started at
+    138 µs at tt. Cause: lvt leakage through the start-up's inverter pulled its input up.
+    Fix: MIM capacitors from VSTORE to X and from Y to VSS set the start-up latch on a ramp.
+22. **Fingers do not scale these models.** W 8 nf 8 gave 0.545 µA where W 4 nf 4 gave
+    0.159 µA at the same bias. Fix: every ratio in `bmr` and `adiode` is a count of one
+    identical unit (mult).
+23. **Active-diode chatter at 1.4 V.** 8159 switch events in 10 beam cycles at tt. Cause:
+    the turn-off threshold moved to +2…+5 mV with VSTORE, since the input device's Vsd at the
+    trip followed the rail. Fix: the second stage copies the reference side and trips where
+    the two sides are equal.
+24. **Turn-on glitch.** A single 20 ns on-off-on while the comparator output resolved slowly.
+    Fix: a half Schmitt trigger on that output.
+25. **Overstress in a full Schmitt trigger.** Its PMOS midpoint floated to −0.43 V, 2.0 V
+    across 1.8 V devices. Fix: the PMOS half removed.
+26. **Active-diode offset.** A 10 µm² input pair left the switch stuck on in 2 of 7 mismatch
+    samples (efficiency −49 %, offset beyond −11 mV). Fix: 160 µm² per side, 16 µm² sink units.
+27. **A re-arm latch against residual chatter.** A latch meant to stop the chatter that
+    mismatch still leaves made ngspice jump the NOR latch to a wrong static state at a 1 µs
+    time step; efficiency fell to 64 %. Fix: reverted; the residual chatter stays listed in
+    `signoff/pending` (`adiode_chatter`).
