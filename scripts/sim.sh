@@ -31,4 +31,4 @@ if echo "$out" | grep -qE "not measured|gave no value|ngspice: Error|SIGNOFF ERR
   echo "sim: bench $bench at $corner did not measure all its figures (see build/signoff/$name.sim.$bench/spec/$bench/$corner/run.log)" >&2
   exit 1
 fi
-echo "$out" | grep -qE "^$bench $corner( mismatch)?: .*=" || { echo "sim: bench $bench at $corner printed no figure" >&2; exit 1; }
+echo "$out" | grep -qE "^$bench $corner[^:]*: .*=" || { echo "sim: bench $bench at $corner printed no figure" >&2; exit 1; }

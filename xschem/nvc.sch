@@ -34,3 +34,10 @@ C {lab_pin.sym} 1220 30 0 1 {name=l13 lab=BN}
 C {lab_pin.sym} 1180 0 0 0 {name=l14 lab=BP}
 C {lab_pin.sym} 1220 -30 0 1 {name=l15 lab=VNVC}
 C {lab_pin.sym} 1220 0 0 1 {name=l16 lab=VNVC}
+T {cw_bp, cw_bn: estimated wire loads, each beam terminal's run from its pad across the wide pairs (about 300 um of met3, 10 um wide)} -40 310 0 0 0.2 0.2 {}
+C {capa.sym} 0 400 0 0 {name=cw_bp m=1 value=60f}
+C {lab_pin.sym} 0 370 0 1 {name=l17 lab=BP}
+C {lab_pin.sym} 0 430 0 1 {name=l18 lab=VSS}
+C {capa.sym} 400 400 0 0 {name=cw_bn m=1 value=60f}
+C {lab_pin.sym} 400 370 0 1 {name=l19 lab=BN}
+C {lab_pin.sym} 400 430 0 1 {name=l20 lab=VSS}
