@@ -33,7 +33,51 @@ synthesisable SystemVerilog co-simulated in ngspice through d_cosim.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one run of `signoff run signoff/pocal.toml` on 2026-12-21
+(verdict SIGNOFF OPEN, 1 min 58 s wall on 8 cores, 11 CPU-minutes), simulated from the
+**schematic** netlists of the leaf cells (no layout is drawn yet); the worst value over the
+row's corners and mismatch samples is given, with the others in brackets. The table was
+typed from that run's `build/signoff/pocal/spec/table.md`, labelled by reading each record.
+
+| row | limit | figure | where | status |
+|---|---|---|---|---|
+| `vout_trimmed` | ≤ 10 mV | 6.01 mV | ff_hot, sample 5 of 10 (tt 3.3–5.1, ss_cold 3.6–4.9) | met |
+| `phase_margin` | ≥ 45° | 47.6° | ff_hot (tt 50.1, ss_cold 56.4) | met |
+| `startup_overshoot` | ≤ 10 mV | 0.32 mV | ff_hot | met |
+| `startup_settle` | ≤ 100 µs | 93.3 µs | ss_cold, 5 mA | met |
+| `bias_startup` | ≥ 0.2 µA | 0.337 µA | ss_cold | met |
+| `psrr_1k` | ≥ 40 dB | 40.9 dB | ss_cold (tt 47.3, ff_hot 48.3) | met |
+| `psrr_1k_stretch` | ≥ 50 dB (stretch) | 40.9 dB | ss_cold | missed (stretch, gates nothing) |
+| `efficiency` | ≥ 70 % | 93.7 % | ff_hot, 1.6 V (tt 95.0, ss_cold 95.9) | met |
+| `efficiency_stretch` | ≥ 85 % at tt (stretch) | 95.0 % | tt, 1.6 V | met |
+| `quiescent` | ≤ 25 µA at tt | 23.0 µA | tt | met |
+| `trim_typical` | ≤ 4 mV at tt | 0.64 mV | tt (code 16) | met |
+| `trim_mismatch` | ≤ 4 mV, 10 samples | 1.87 mV | tt, sample 2 | met |
+| `chain_typical` | ≤ 10 mV at tt | 4.29 mV | tt | met |
+| `chain_corners` | ≤ 10 mV | 6.79 mV | ff_hot (tt 4.29, ss_cold 2.63) | met |
+| `model_agreement` | ≤ 2 mV | — | — | not built yet (pending) |
+| `logic_bench` | 0 failures | — | — | not built yet (pending) |
+| `logic_reset` | 0 unknown outputs | — | — | not built yet (pending) |
+| `flow_violations` | 0 | — | — | not built yet (pending) |
+| `flow_setup_slack` | ≥ 0 ns | — | — | not built yet (pending) |
+| `flow_hold_slack` | ≥ 0 ns | — | — | not built yet (pending) |
+
+Corners: tt (1.6 V, 27 °C), ss_cold (ss, 1.4 V, −40 °C, resistors and capacitors high),
+ff_hot (ff, 1.8 V, 85 °C, low). `vout_trimmed` trims each sample at 27 °C, 1.6 V, 1 mA and
+then sweeps 0/0.1/1/5 mA × 1.4/1.6/1.8 V × −40/27/85 °C itself. The planted fault
+(`tests/faults/narrow_pg_diode.patch`, the PG diode ten times too narrow) is caught by
+`phase_margin` (−27° at tt in a `signoff sim` run of the patched copy). Open items, with
+their figures and reasons: `signoff/pending`.
+
+CPU time of one run of each bench at tt (`/usr/bin/time signoff sim signoff/pocal.toml BENCH
+--corner tt --samples 0`, user + system, 2026-12-21; a benchmark, not a timed test):
+
+| chain | reg | stab | startup | psrr | eff | iq | trim |
+|---|---|---|---|---|---|---|---|
+| 62 s | 13 s | 5.3 s | 17.7 s | 2.6 s | 6.4 s | 2.7 s | 10.8 s |
+
+The plan's budget is ≤ 3 min a bench run and about 15 minutes for the whole run; the whole
+run, with 30 mismatch runs of `reg`, 10 of `trim` and the fault's reruns, took 1 min 58 s.
 
 ## Tools this project needs
 
