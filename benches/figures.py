@@ -168,7 +168,16 @@ def _startup(cases, run_dir):
     }
 
 
-BENCHES = {"reg": _reg, "chain": _chain, "startup": _startup}
+def _stab(cases, run_dir):
+    # six cases (three loads x two ESRs); the phase margin at the first and last crossing
+    return {
+        "pm_deg": min(values_of(cases, "pm", count=12)),
+        "ugf_khz": max(values_of(cases, "ugf_khz", count=6)),
+        "gm_db": min(values_of(cases, "gm_db", count=6)),
+    }
+
+
+BENCHES = {"reg": _reg, "chain": _chain, "startup": _startup, "stab": _stab}
 
 
 def figures(bench, run_dir):

@@ -6,9 +6,10 @@ POCAL stab: regulator loop gain at FB by Tian's method, loads 0.1/1/5 mA x ESR 1
 * the loop gain is T = (Tv*Ti - 1)/(Tv + Ti + 2), positive at DC for negative feedback.
 * Phase margin is 180 deg + phase(T) at |T| = 1, at the first and at the last crossing;
 * gain margin is -|T|dB where phase(T) first reaches -180 deg.
-* Figures: pm_deg (worst of the six cases, first and last crossing), ugf_khz (the highest
-* crossover: the last 0 dB crossing, highest of the six cases),
-* gm_db (worst gain margin of the six cases).
+* The deck prints each case as "case QUANTITY VALUE tags"; benches/figures.py reduces them,
+* and fails unless all six cases measured. Figures: pm_deg (worst of the six cases, first
+* and last crossing), ugf_khz (the highest crossover: the last 0 dB crossing, highest of the
+* six cases), gm_db (worst gain margin of the six cases).
 
 .include $ROOT/spice/pocal.spice
 
@@ -55,11 +56,6 @@ rload VOUT 0 120
 
 .control
 set num_threads=1
-* control variables live in the constants plot, so that they outlive each analysis
-let pm_worst = 1000
-let ugf_high = 0
-let gm_worst = 1000
-let nvalid = 0
 foreach rl 6000 600 120
   foreach re 0.01 0.1
     alter rload $rl
@@ -113,32 +109,14 @@ foreach rl 6000 600 120
       let pm_b = 180 + ph_last
       let fck = fc_last/1000
       let gmc = -g180
-      echo "case rload=$rl esr=$re t0_db=$&tdc fc_khz=$&fck pm_first=$&pm_a pm_last=$&pm_b gm_db=$&gmc"
-      if pm_a < pm_worst
-        let pm_worst = pm_a
-      end
-      if pm_b < pm_worst
-        let pm_worst = pm_b
-      end
-      if fck > ugf_high
-        let ugf_high = fck
-      end
-      if gmc < gm_worst
-        let gm_worst = gmc
-      end
-      let nvalid = nvalid + 1
+      echo "case pm $&pm_a rload=$rl esr=$re crossing=first t0_db=$&tdc"
+      echo "case pm $&pm_b rload=$rl esr=$re crossing=last"
+      echo "case ugf_khz $&fck rload=$rl esr=$re"
+      echo "case gm_db $&gmc rload=$rl esr=$re"
     else
-      echo "case rload=$rl esr=$re: no crossover or no -180 deg point measured (t0_db=$&tdc)"
+      echo "stab: rload=$rl esr=$re has no crossover or no -180 deg point (t0_db=$&tdc)"
     end
   end
-end
-* the figures stand only when all six cases measured
-if nvalid = 6
-  echo "pm_deg = $&pm_worst"
-  echo "ugf_khz = $&ugf_high"
-  echo "gm_db = $&gm_worst"
-else
-  echo "stab: only $&nvalid of 6 cases measured; no figure printed"
 end
 .endc
 .end

@@ -167,3 +167,33 @@ def test_missing_log_unknown_bench_and_cli(tmp_path, capsys):
     assert f.main(["figures.py"]) == 2
     assert f.main(["figures.py", "reg", reg]) == 0
     assert "vout_err_mv = 3.8" in capsys.readouterr().out
+
+
+def _stab_log(pms, ugfs, gms):
+    lines = []
+    for i, (ugf, gm) in enumerate(zip(ugfs, gms)):
+        lines.append(f"case pm {pms[2 * i]} rload=r{i} esr=e crossing=first")
+        lines.append(f"case pm {pms[2 * i + 1]} rload=r{i} esr=e crossing=last")
+        lines.append(f"case ugf_khz {ugf} rload=r{i} esr=e")
+        lines.append(f"case gm_db {gm} rload=r{i} esr=e")
+    return "\n".join(lines) + "\n"
+
+
+def test_stab_worst_of_six_cases_in_both_orders(tmp_path):
+    pms = [72.0, 73.0, 54.0, 61.0, 47.5, 57.0, 70.0, 71.0, 60.0, 60.5, 58.0, 58.5]
+    ugfs = [39.7, 39.7, 248.0, 251.0, 430.0, 442.0]
+    gms = [27.3, 33.5, 13.8, 21.6, 11.6, 21.9]
+    for order in (1, -1):
+        (tmp_path / "run.log").write_text(_stab_log(pms[::order], ugfs[::order], gms[::order]))
+        result = f.figures("stab", str(tmp_path))
+        assert result["pm_deg"] == pytest.approx(47.5)
+        assert result["ugf_khz"] == pytest.approx(442.0)
+        assert result["gm_db"] == pytest.approx(11.6)
+
+
+def test_stab_refuses_a_missing_case(tmp_path):
+    text = _stab_log([60.0] * 12, [100.0] * 6, [20.0] * 6)
+    # drop the last case: five loads measured, no figure
+    (tmp_path / "run.log").write_text("\n".join(text.splitlines()[:-4]) + "\n")
+    with pytest.raises(f.FigureError):
+        f.figures("stab", str(tmp_path))
