@@ -62,6 +62,12 @@ typed from that run's `build/signoff/pocal/spec/table.md`, labelled by reading e
 | `flow_setup_slack` | ≥ 0 ns | — | — | not built yet (pending) |
 | `flow_hold_slack` | ≥ 0 ns | — | — | not built yet (pending) |
 
+![VOUT and VSTORE against time, whole chain at tt](doc/chain_tt.png)
+
+The plot is `make chain` at tt on 2026-12-21 (the chain bench from the schematic netlists:
+trim code 16, then 22 ms of beam drive): VOUT stays at 604.2–604.3 mV with the 20 µA load
+while the store charges from 1.600 V to 1.628 V, rippling at twice the beam frequency.
+
 Corners: tt (1.6 V, 27 °C), ss_cold (ss, 1.4 V, −40 °C, resistors and capacitors high),
 ff_hot (ff, 1.8 V, 85 °C, low). `vout_trimmed` trims each sample at 27 °C, 1.6 V, 1 mA and
 then sweeps 0/0.1/1/5 mA × 1.4/1.6/1.8 V × −40/27/85 °C itself. The planted fault
