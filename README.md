@@ -72,8 +72,17 @@ Corners: tt (1.6 V, 27 °C), ss_cold (ss, 1.4 V, −40 °C, resistors and capaci
 ff_hot (ff, 1.8 V, 85 °C, low). `vout_trimmed` trims each sample at 27 °C, 1.6 V, 1 mA and
 then sweeps 0/0.1/1/5 mA × 1.4/1.6/1.8 V × −40/27/85 °C itself. The planted fault
 (`tests/faults/narrow_pg_diode.patch`, the PG diode ten times too narrow) is caught by
-`phase_margin` (−27° at tt in a `signoff sim` run of the patched copy). Open items, with
-their figures and reasons: `signoff/pending`.
+`phase_margin`: in the same run's fault check, the patched copy's phase margin fell to
+−11.7° … −26.5° over the three corners.
+
+Open items, each with its figure and reason in `signoff/pending`: the rows of the model, the
+logic bench and the flow (not built yet); the layout core, the datasheet and the remaining
+planted faults (not built yet); the corner crossings (not run yet); and budgets of the plan
+that no locked row names and that the first cut misses: 5 V devices in the active diode's
+comparator (the specification allows them in the switches only), residual chatter of the
+active diode on 3 of 10 mismatch samples, its bias at ff, 85 °C (1.55 µA against 1.5 µA),
+line regulation (1.49 mV against 0.7 mV), the amplifier's gain and EAO pole on the first
+cut, and the stretch rejection.
 
 CPU time of one run of each bench at tt (`/usr/bin/time signoff sim signoff/pocal.toml BENCH
 --corner tt --samples 0`, user + system, 2026-12-21; a benchmark, not a timed test):
