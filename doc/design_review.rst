@@ -112,8 +112,3 @@ changes the architecture (blocks, pins, the load-tracking drive), and none eases
    * - FB pole ≥ 3 MHz from tree switches ≤ 5 kΩ; feed-forward capacitor in reserve (R7)
      - the reserve used: 2.1 pF MIM from VOUT to FB
      - the string's 140 kΩ Thevenin resistance alone puts the FB pole near 2.2 MHz
-   * - 5 V devices in the rectifier switches only (``nvc`` and the ``adiode`` switch)
-     - the ``adiode`` comparator's input pair, second stage and cascode are 5 V devices too
-     - VNVC rises to VSTORE + 0.9 V through the switch's body diode while the store is empty,
-       beyond what a 1.8 V device may see; not met, listed in ``signoff/pending``
-       (``device_classes``)

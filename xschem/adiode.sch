@@ -8,27 +8,27 @@ C {iopin.sym} -600 -400 0 0 {name=p1 lab=VNVC}
 C {iopin.sym} -600 -360 0 0 {name=p2 lab=VSTORE}
 C {iopin.sym} -600 -320 0 0 {name=p3 lab=VSS}
 C {iopin.sym} -600 -280 0 0 {name=p4 lab=IB}
-T {adiode: 5 V PMOS switch VNVC to VSTORE, gated by a gate-coupled common-gate comparator (MPA-MPB)} -600 -760 0 0 0.3 0.3 {}
-T {Turns on at +9.6..+14.1 mV (MNH added), off at -0.1..-0.4 mV, delay 0.5-0.9 us; 5 V parts wherever a node can reach VNVC (up to VSTORE + 0.9 V while the store is empty)} -600 -730 0 0 0.3 0.3 {}
-T {MNB: 8 units of W 2 L 8 (mult): diode for the 0.5 uA from bmr (62 nA a unit); every NMOS mirror here uses this unit; 16 um2 a unit, sized with the input pair for offset} 40 -90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MNB L=8 W=2 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
+T {adiode: 5 V PMOS switch VNVC to VSTORE, gated by a gate-coupled common-gate comparator (MPA-MPB) of 1.8 V devices only} -600 -760 0 0 0.3 0.3 {}
+T {Turns on at +9.0..+12.2 mV (MNH added), off at -0.1..0 mV, delay 0.9-1.8 us, total bias 0.59-1.34 uA (tt, ss -40 C, ff 85 C; 1.4-1.8 V). Only MSW is a 5 V part: VNVC exceeds VSTORE by up to 1.04 V only while VSTORE is below 0.8 V (VNVC at most 1.57 V then), and once the comparator runs VNVC stays within 0.12 V of VSTORE, so no 1.8 V device here sees more than 1.85 V in a cold start from an empty store or 1.91 V held at 1.8 V (the gate-edge overshoot of the inverters)} -600 -730 0 0 0.3 0.3 {}
+T {MNB: 13 units of W 2 L 8 (mult): diode for the 0.5 uA from bmr (38 nA a unit); every NMOS mirror here uses this unit; 16 um2 a unit, sized with the input pair for offset; 13 units keep the total bias at 1.34 uA at ff, 85 C, 1.8 V, where bmr gives 0.69 uA} 40 -90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MNB L=8 W=2 nf=1 mult=13 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=IB}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=IB}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=VSS}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
-T {MNA: 4 units: bias of the reference side MPA} 440 -90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MNA L=8 W=2 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+T {MNA: 5 units: bias of the reference side MPA} 440 -90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MNA L=8 W=2 nf=1 mult=5 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=l5 lab=NG1}
 C {lab_pin.sym} 380 0 0 0 {name=l6 lab=IB}
 C {lab_pin.sym} 420 30 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 420 0 0 1 {name=l8 lab=VSS}
-T {MNS: 4 units, equal to MNA: with the switch on the pair trips near 0 mV (turn-off -0.1 to -0.4 mV over the corners and 1.4-1.8 V)} 840 -90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MNS L=8 W=2 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+T {MNS: 5 units, equal to MNA: with the switch on the pair trips near 0 mV (turn-off -0.1 to 0 mV over the corners and 1.4-1.8 V)} 840 -90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MNS L=8 W=2 nf=1 mult=5 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 1 {name=l9 lab=YC}
 C {lab_pin.sym} 780 0 0 0 {name=l10 lab=IB}
 C {lab_pin.sym} 820 30 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} 820 0 0 1 {name=l12 lab=VSS}
-T {MNH: 1 unit(s) added while the switch is off: sink 5/4 of MPA, turn-on threshold n UT ln(5/4): +9.6 to +14.1 mV over the corners and 1.4-1.8 V} 1240 -90 0 0 0.2 0.2 {}
+T {MNH: 1 unit added while the switch is off: sink 6/5 of MPA, turn-on threshold n UT ln(6/5): +9.0 to +12.2 mV over the corners and 1.4-1.8 V (5/4 with 4-unit sinks gave up to +14.8 mV at ff, 85 C)} 1240 -90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MNH L=8 W=2 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l13 lab=YH}
 C {lab_pin.sym} 1180 0 0 0 {name=l14 lab=IB}
@@ -40,31 +40,31 @@ C {lab_pin.sym} 1620 -30 0 1 {name=l17 lab=YC}
 C {lab_pin.sym} 1580 0 0 0 {name=l18 lab=OFF}
 C {lab_pin.sym} 1620 30 0 1 {name=l19 lab=YH}
 C {lab_pin.sym} 1620 0 0 1 {name=l20 lab=VSS}
-T {MPA: 5 V pfet, 2 units of W 20 L 4 (160 um2 a side for offset: a 10 um2 pair left the switch stuck on in 2 of 7 mismatch samples), common-gate reference diode at VSTORE; 5 V part: its pair mate sees VNVC up to VSTORE + 0.9 V} 2040 -90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2000 0 0 0 {name=MPA L=4 W=20 nf=1 mult=2 model=pfet_g5v0d10v5 spiceprefix=X}
+T {MPA: pfet_01v8, 2 units of W 20 L 4 (160 um2 a side for offset: thresholds within 2.3 mV of nominal in 10 mismatch samples at tt; a 10 um2 pair left the switch stuck on in 2 of 7 samples), common-gate reference diode at VSTORE; Vsg at most 1.13 V} 2040 -90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=MPA L=4 W=20 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 30 0 1 {name=l21 lab=NG1}
 C {lab_pin.sym} 1980 0 0 0 {name=l22 lab=NG1}
 C {lab_pin.sym} 2020 -30 0 1 {name=l23 lab=VSTORE}
 C {lab_pin.sym} 2020 0 0 1 {name=l24 lab=VSTORE}
-T {MPB: 5 V pfet, 2 units as MPA, common-gate input, source and own n-well at VNVC: gate-coupled pair with MPA; OUT1 swings to VNVC} 40 210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 300 0 0 {name=MPB L=4 W=20 nf=1 mult=2 model=pfet_g5v0d10v5 spiceprefix=X}
+T {MPB: pfet_01v8, 2 units as MPA, common-gate input, source and own n-well at VNVC: gate-coupled pair with MPA; OUT1 swings to VNVC; Vsd at most 1.76 V} 40 210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=MPB L=4 W=20 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 330 0 1 {name=l25 lab=OUT1}
 C {lab_pin.sym} -20 300 0 0 {name=l26 lab=NG1}
 C {lab_pin.sym} 20 270 0 1 {name=l27 lab=VNVC}
 C {lab_pin.sym} 20 300 0 1 {name=l28 lab=VNVC}
-T {MNC: 5 V nfet W 2 L 1 cascode, gate at VSTORE: keeps YC below VSTORE - Vth so the 1.8 V sinks never see VNVC} 440 210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 300 0 0 {name=MNC L=1 W=2 nf=1 model=nfet_g5v0d10v5 spiceprefix=X}
+T {MNC: nfet_01v8 W 2 L 1 cascode, gate at VSTORE: keeps YC below VSTORE - Vth, so the sinks stay in saturation and OUT1 swings to VNVC} 440 210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=MNC L=1 W=2 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 270 0 1 {name=l29 lab=OUT1}
 C {lab_pin.sym} 380 300 0 0 {name=l30 lab=VSTORE}
 C {lab_pin.sym} 420 330 0 1 {name=l31 lab=YC}
 C {lab_pin.sym} 420 300 0 1 {name=l32 lab=VSS}
-T {MPD: 5 V pfet W 5 L 1, the W/L of one MPA unit at half its current, same density: trips when OUT1 = NG1, so MPB sits at the Vsd of MPA at the decision (no supply-dependent offset); thick gate takes OUT1 up to VNVC; small, as OUT1 slews on tens of nA} 840 210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 300 0 0 {name=MPD L=1 W=5 nf=1 model=pfet_g5v0d10v5 spiceprefix=X}
+T {MPD: pfet_01v8 W 4 L 1, the W/L per unit of current of MPA (MPA: W/L 10 on 5 units, MPD: 4 on 2): trips when OUT1 = NG1, so MPB sits at the Vsd of MPA at the decision (no supply-dependent offset); OUT1 at most VNVC, within 0.12 V of VSTORE once the comparator runs; small, as OUT1 slews on tens of nA} 840 210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 300 0 0 {name=MPD L=1 W=4 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 330 0 1 {name=l33 lab=OUT2}
 C {lab_pin.sym} 780 300 0 0 {name=l34 lab=OUT1}
 C {lab_pin.sym} 820 270 0 1 {name=l35 lab=VSTORE}
 C {lab_pin.sym} 820 300 0 1 {name=l36 lab=VSTORE}
-T {MND: 2 units (0.12 uA, half of MNA, as MPD is half of MPA): pulls OUT2 low while VNVC wins} 1240 210 0 0 0.2 0.2 {}
+T {MND: 2 units (77 nA, 2/5 of MNA, as MPD is 2/5 of MPA): pulls OUT2 low while VNVC wins} 1240 210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=MND L=8 W=2 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 270 0 1 {name=l37 lab=OUT2}
 C {lab_pin.sym} 1180 300 0 0 {name=l38 lab=IB}
@@ -118,8 +118,8 @@ C {lab_pin.sym} 2020 570 0 1 {name=l69 lab=ON}
 C {lab_pin.sym} 1980 600 0 0 {name=l70 lab=OFF}
 C {lab_pin.sym} 2020 630 0 1 {name=l71 lab=VSS}
 C {lab_pin.sym} 2020 600 0 1 {name=l72 lab=VSS}
-T {MPI4: W 30 L 0.15 gate driver: charges the switch gate (about 1 pF) in a few ns} 40 810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 900 0 0 {name=MPI4 L=0.15 W=30 nf=6 model=pfet_01v8 spiceprefix=X}
+T {MPI4: pfet_01v8_hvt W 30 L 0.15 gate driver: charges the switch gate (about 1 pF) in a few ns; hvt, as a pfet_01v8 of this size leaked 0.93 uA at ff, 85 C, 1.8 V while the switch was on} 40 810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 900 0 0 {name=MPI4 L=0.15 W=30 nf=6 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 20 930 0 1 {name=l73 lab=GSW}
 C {lab_pin.sym} -20 900 0 0 {name=l74 lab=ON}
 C {lab_pin.sym} 20 870 0 1 {name=l75 lab=VSTORE}

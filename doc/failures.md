@@ -105,3 +105,24 @@ Each entry: what failed, its cause, and the fix. Newest last.
     mismatch still leaves made ngspice jump the NOR latch to a wrong static state at a 1 µs
     time step; efficiency fell to 64 %. Fix: reverted; the residual chatter stays listed in
     `signoff/pending` (`adiode_chatter`).
+28. **5 V devices beyond the switches.** The first active diode used 5 V devices in its
+    comparator (input pair, second stage, cascode), where the specification allows them only
+    in the rectifier switches. Cause: VNVC was taken to reach VSTORE + 0.9 V while the store
+    is empty. Simulation of the cold start (beam → nvc → adiode → 2.2 µF from 0 V past
+    1.8 V, at tt, ss_cold and ff_hot) showed VNVC more than 0.12 V above VSTORE only while
+    VSTORE is below 0.8 V, and then at most 1.57 V. Fix: all comparator devices are 1.8 V
+    ones; the worst stress on any 1.8 V device is 1.85 V in the cold start and 1.905 V with
+    the store held at 1.8 V (an inverter edge's overshoot), below 1.95 V. The margin is thin
+    and was shown at the three corners only.
+29. **False spikes in a cold-start run.** Trapezoidal integration with a 1 µs step showed
+    127 V on a high-impedance node. Cause: trapezoidal ringing, values alternating step to
+    step. Fix: reltol 1e-4 and a 0.1–0.2 µs step; trapezoidal and gear then agree within
+    0.1 V.
+30. **Active-diode bias at ff, 85 °C.** 2.38 µA with the switch on: the gate driver's 1.8 V
+    pfet leaked 0.93 µA. Fix: pfet_01v8_hvt. Then 1.55 µA with the switch off, since the
+    bias from bmr is PTAT (0.69 µA there). Fix: a 13-unit mirror diode: 1.34 µA worst.
+31. **Turn-on threshold at its limit.** 14.8 mV at ff, 85 °C against +15 mV with 4-unit
+    sinks. Fix: 5-unit sinks (a 6/5 ratio): +9.0 to +12.2 mV over the corners and rails.
+    On 10 mismatch samples at tt every one switched exactly 20 times in 10 beam cycles
+    (counted in a scratch run, not by a bench), so the residual chatter of entry 27 is gone
+    there.
