@@ -44,13 +44,13 @@ typed from that run's `build/signoff/pocal/spec/table.md`, labelled by reading e
 | `vout_trimmed` | ≤ 10 mV | 6.01 mV | ff_hot, sample 5 of 10 (tt 3.3–5.1, ss_cold 3.6–4.9) | met |
 | `phase_margin` | ≥ 45° | 47.6° | ff_hot (tt 50.1, ss_cold 56.4) | met |
 | `startup_overshoot` | ≤ 10 mV | 0.32 mV | ff_hot | met |
-| `startup_settle` | ≤ 100 µs | 93.3 µs | ss_cold, 5 mA | met |
+| `startup_settle` | ≤ 100 µs | 93.4 µs | ss_cold, 5 mA | met |
 | `bias_startup` | ≥ 0.2 µA | 0.337 µA | ss_cold | met |
 | `psrr_1k` | ≥ 40 dB | 40.9 dB | ss_cold (tt 47.3, ff_hot 48.3) | met |
 | `psrr_1k_stretch` | ≥ 50 dB (stretch) | 40.9 dB | ss_cold | missed (stretch, gates nothing) |
-| `efficiency` | ≥ 70 % | 93.7 % | ff_hot, 1.6 V (tt 95.0, ss_cold 95.9) | met |
-| `efficiency_stretch` | ≥ 85 % at tt (stretch) | 95.0 % | tt, 1.6 V | met |
-| `quiescent` | ≤ 25 µA at tt | 23.0 µA | tt | met |
+| `efficiency` | ≥ 70 % | 94.2 % | ff_hot, 1.6 V (tt 95.2, ss_cold 96.0) | met |
+| `efficiency_stretch` | ≥ 85 % at tt (stretch) | 95.2 % | tt, 1.6 V | met |
+| `quiescent` | ≤ 25 µA at tt | 22.9 µA | tt | met |
 | `trim_typical` | ≤ 4 mV at tt | 0.64 mV | tt (code 16) | met |
 | `trim_mismatch` | ≤ 4 mV, 10 samples | 1.87 mV | tt, sample 2 | met |
 | `chain_typical` | ≤ 10 mV at tt | 4.29 mV | tt | met |
@@ -78,11 +78,8 @@ then sweeps 0/0.1/1/5 mA × 1.4/1.6/1.8 V × −40/27/85 °C itself. The planted
 Open items, each with its figure and reason in `signoff/pending`: the rows of the model, the
 logic bench and the flow (not built yet); the layout core, the datasheet and the remaining
 planted faults (not built yet); the corner crossings (not run yet); and budgets of the plan
-that no locked row names and that the first cut misses: 5 V devices in the active diode's
-comparator (the specification allows them in the switches only), residual chatter of the
-active diode on 3 of 10 mismatch samples, its bias at ff, 85 °C (1.55 µA against 1.5 µA),
-line regulation (1.49 mV against 0.7 mV), the amplifier's gain and EAO pole on the first
-cut, and the stretch rejection.
+that no locked row names and that the first cut misses: line regulation (1.49 mV against
+0.7 mV), the amplifier's gain and EAO pole on the first cut, and the stretch rejection.
 
 CPU time of one run of each bench at tt (`/usr/bin/time signoff sim signoff/pocal.toml BENCH
 --corner tt --samples 0`, user + system, 2026-12-21; a benchmark, not a timed test):
