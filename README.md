@@ -33,8 +33,10 @@ synthesisable SystemVerilog co-simulated in ngspice through d_cosim.
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/pocal.toml` on 2026-12-21
-(verdict SIGNOFF OPEN, 1 min 58 s wall on 8 cores, 11 CPU-minutes), simulated from the
+Every figure below comes from one run of `signoff run signoff/pocal.toml` on 2026-12-21, in
+`.ci/run` on a clean clone (verdict SIGNOFF OPEN; its log gives 132 s for the rows and 6 s
+for the fault; the whole `.ci/run` took 2 min 25 s wall and 12.9 CPU-minutes on 8 cores; a
+run in the working tree gave the same figures), simulated from the
 **schematic** netlists of the leaf cells (no layout is drawn yet); the worst value over the
 row's corners and mismatch samples is given, with the others in brackets. The table was
 typed from that run's `build/signoff/pocal/spec/table.md`, labelled by reading each record.
@@ -89,7 +91,7 @@ CPU time of one run of each bench at tt (`/usr/bin/time signoff sim signoff/poca
 | 62 s | 13 s | 5.3 s | 17.7 s | 2.6 s | 6.4 s | 2.7 s | 10.8 s |
 
 The plan's budget is ≤ 3 min a bench run and about 15 minutes for the whole run; the whole
-run, with 30 mismatch runs of `reg`, 10 of `trim` and the fault's reruns, took 1 min 58 s.
+run, with 30 mismatch runs of `reg`, 10 of `trim` and the fault's reruns, took 2 min 18 s.
 
 ## Tools this project needs
 
