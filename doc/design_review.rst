@@ -104,7 +104,9 @@ changes the architecture (blocks, pins, the load-tracking drive), and none eases
    * - pass pfet_01v8_lvt at L 0.35 µm, W ≈ 2 mm (R6)
      - L 1 µm, 3 mm as 30 blocks of W 100; PG diode W 15 L 1 (still 200:1)
      - L 0.35 leaked ≈ 256 µA at ff, 85 °C (the bleeder is 6 µA); at L 1 and 2 mm the array
-       could not charge the 1 µF fast enough on a 5 mA start-up at ss, −40 °C (112 µs)
+       could not charge the 1 µF fast enough on a 5 mA start-up at ss, −40 °C (112 µs). The
+       3 mm array leaks 2.85 µA at ff, 85 °C, 1.8 V: the bleeder is 2.0 times that, not the
+       3 times of R5 (listed in ``signoff/pending`` as ``bleeder_margin``)
    * - ``ea`` tail 6 µA (R7), mirror diodes as sized by the first cut
      - tail 7 µA; FB-side mirror W 16 L 8 (W/L 2, as the VREF side)
      - phase margin at ff, 85 °C, 5 mA after the pass grew; 6 mV of offset drift at ff, 85 °C

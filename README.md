@@ -81,7 +81,8 @@ Open items, each with its figure and reason in `signoff/pending`: the rows of th
 logic bench and the flow (not built yet); the layout core, the datasheet and the remaining
 planted faults (not built yet); the corner crossings (not run yet); and budgets of the plan
 that no locked row names and that the first cut misses: line regulation (1.49 mV against
-0.7 mV), the amplifier's gain and EAO pole on the first cut, and the stretch rejection.
+0.7 mV), the amplifier's gain and EAO pole on the first cut, the bleeder's margin over the
+pass device's leakage at ff, 85 °C (2.0 times against 3), and the stretch rejection.
 
 CPU time of one run of each bench at tt (`/usr/bin/time signoff sim signoff/pocal.toml BENCH
 --corner tt --samples 0`, user + system, 2026-12-21; a benchmark, not a timed test):
