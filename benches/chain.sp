@@ -10,7 +10,7 @@ POCAL chain: beam model -> rectifier -> 22 uF store -> regulator -> 1 uF + ESR, 
 .include $ROOT/spice/pocal.spice
 
 .param rl=600 ten=0 ibeam=0 chainrun=0
-.param c4v=1.6 c3v=0 c2v=0 c1v=0 c0v=0
+.param b4=1 b3=0 b2=0 b1=0 b0=0
 
 * beam: 241 uA peak at 483.5 Hz across its own 26.5 nF
 ibm BN BP sin(0 {ibeam} 483.5)
@@ -33,21 +33,23 @@ vref vrefs 0 {vref}
 rvref vrefs VREF 1k
 vtrim vtrims 0 0.6
 rvtrim vtrims VTRIM 100
-* trim enable and 100 kHz trim clock with 5 ns edges, through 1 kohm
+* trim enable and 100 kHz trim clock with 5 ns edges, through 1 kohm; the tester's clock
+* stops (low) for the beam run
 vten tens 0 {ten}
 rten tens TRIM_EN 1k
-vclk clks 0 pulse(0 1.6 5u 5n 5n 5u 10u)
+vclk clks 0 pulse(0 {1.6*(1-chainrun)} 5u 5n 5n 5u 10u)
 rclk clks TRIM_CLK 1k
-* code bits through 1 kohm (the logic's output resistance)
-vc4 c4s 0 {c4v}
+* code bits b4..b0 through 1 kohm (the logic's output resistance), high at the held rail:
+* 1.6 V during the trim, the corner's rail {vdd} for the beam run
+vc4 c4s 0 {b4*(chainrun*vdd + (1-chainrun)*1.6)}
 rc4 c4s C4 1k
-vc3 c3s 0 {c3v}
+vc3 c3s 0 {b3*(chainrun*vdd + (1-chainrun)*1.6)}
 rc3 c3s C3 1k
-vc2 c2s 0 {c2v}
+vc2 c2s 0 {b2*(chainrun*vdd + (1-chainrun)*1.6)}
 rc2 c2s C2 1k
-vc1 c1s 0 {c1v}
+vc1 c1s 0 {b1*(chainrun*vdd + (1-chainrun)*1.6)}
 rc1 c1s C1 1k
-vc0 c0s 0 {c0v}
+vc0 c0s 0 {b0*(chainrun*vdd + (1-chainrun)*1.6)}
 rc0 c0s C0 1k
 ccmp CMP 0 5f
 
@@ -70,16 +72,16 @@ let code = 0
 * --- trim: successive approximation, MSB first ---
 while k >= 0
   let bits[k] = 1
-  let l4 = bits[4]*1.6
-  let l3 = bits[3]*1.6
-  let l2 = bits[2]*1.6
-  let l1 = bits[1]*1.6
-  let l0 = bits[0]*1.6
-  alterparam c4v = $&l4
-  alterparam c3v = $&l3
-  alterparam c2v = $&l2
-  alterparam c1v = $&l1
-  alterparam c0v = $&l0
+  let l4 = bits[4]
+  let l3 = bits[3]
+  let l2 = bits[2]
+  let l1 = bits[1]
+  let l0 = bits[0]
+  alterparam b4 = $&l4
+  alterparam b3 = $&l3
+  alterparam b2 = $&l2
+  alterparam b1 = $&l1
+  alterparam b0 = $&l0
   alterparam ten = 1.6
   reset
   option temp=27

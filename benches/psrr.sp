@@ -32,8 +32,9 @@ vc0 c0s 0 0
 rc0 c0s C0 1k
 * the comparator output drives the logic's input
 ccmp CMP 0 5f
-* IB_AD loaded as in the chain: the active diode's NMOS bias diode
-xmad IB_AD IB_AD 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* the rectifier, with the beam at rest, loads the reference's IB_AD output as in the chain
+xrect BP BN VSTORE 0 IB_AD rect
+cbeam BP BN 26.5n
 
 * loop closed: ladder tap straight to the amplifier input
 xreg VSTORE 0 VOUT VREF VTRIM TRIM_EN TRIM_CLK C4 C3 C2 C1 C0 CMP IB_AD FB FB regulator

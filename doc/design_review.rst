@@ -91,7 +91,8 @@ back; README's results table gives each row's present figure and the run that ma
 Changes to the plan made while building
 ---------------------------------------
 
-Each was forced by a simulated failure, recorded with its cause in ``doc/failures.md``; none
+Each was forced by a simulated failure, recorded with its cause (and the run that showed it)
+in ``doc/failures.md``, whose figures these are; none
 changes the architecture (blocks, pins, the load-tracking drive), and none eases a limit.
 
 .. list-table::

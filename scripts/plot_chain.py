@@ -10,6 +10,14 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 from figures import FigureError, read_wrdata  # noqa: E402
 
 
+def summary(t_out, v_out, t_st, v_st):
+    """The two lines printed for a chain run: VOUT's range and end, VSTORE's start and end."""
+    return [
+        f"VOUT   {min(v_out):.4f} V to {max(v_out):.4f} V, {v_out[-1]:.4f} V at {1e3 * t_out[-1]:.1f} ms",
+        f"VSTORE {v_st[0]:.4f} V at the start, {v_st[-1]:.4f} V at {1e3 * t_st[-1]:.1f} ms",
+    ]
+
+
 def main(argv):
     if len(argv) != 4:
         print(__doc__, file=sys.stderr)
@@ -20,8 +28,8 @@ def main(argv):
     except FigureError as error:
         print(f"plot_chain: {error}", file=sys.stderr)
         return 1
-    print(f"VOUT   {min(v_out):.4f} V to {max(v_out):.4f} V, {v_out[-1]:.4f} V at {1e3 * t_out[-1]:.1f} ms")
-    print(f"VSTORE {v_st[0]:.4f} V at the start, {v_st[-1]:.4f} V at {1e3 * t_st[-1]:.1f} ms")
+    for line in summary(t_out, v_out, t_st, v_st):
+        print(line)
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt

@@ -34,10 +34,12 @@ cw_fb FBE VSS 15f
 
 * The macro: rectifier, regulator and the trim logic. The trim logic (rtl/trim_sar.sv) runs
 * as compiled Verilog in d_cosim (Icarus, image build/rtl/trim_cosim.vvp from `make rtl`);
-* bridges stand for its VSTORE-domain input buffers and output drivers: inputs switch at half
-* the rail, 1 ns input delay; 1 ns clock-to-output in the logic; outputs drive 0 / {vdd} with
-* 3 ns edges. The code drives the TRIM_CODE pins and, through the ladder's own VSTORE-supplied
-* buffers, the tap tree. FBL and FBE are one net (FB) here.
+* bridges stand for its input buffers and output drivers: inputs switch at half the corner's
+* rail, 1 ns input delay; 1 ns clock-to-output in the logic; outputs drive 0 / {vdd} (the
+* corner's rail, not the instantaneous VSTORE: while the rail ramps they lead it) with 3 ns
+* edges. The code drives the TRIM_CODE pins and, through the ladder's own VSTORE-supplied
+* buffers, which restore levels and edges at the present rail, the tap tree. FBL and FBE are
+* one net (FB) here.
 .subckt pocal BP BN VSTORE VSS VOUT VREF VTRIM TRIM_EN TRIM_CLK RST_N TRIM_DONE
 + TRIM_CODE4 TRIM_CODE3 TRIM_CODE2 TRIM_CODE1 TRIM_CODE0
 xrect BP BN VSTORE VSS IB_AD rect

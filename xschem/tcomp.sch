@@ -52,14 +52,17 @@ C {sky130_fd_pr/res_high_po.sym} 1500 0 0 0 {name=RLA1 W=1 L=234.8 model=res_hig
 C {lab_pin.sym} 1500 -30 0 0 {name=l21 lab=OA}
 C {lab_pin.sym} 1500 30 0 0 {name=l22 lab=ra1}
 C {lab_pin.sym} 1480 0 0 0 {name=l23 lab=VSS}
+T {RLA2: as RLA1, unit 2 of the 4 in series (equal units match the two loads)} 1740 -90 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 1800 0 0 0 {name=RLA2 W=1 L=234.8 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1800 -30 0 0 {name=l24 lab=ra1}
 C {lab_pin.sym} 1800 30 0 0 {name=l25 lab=ra2}
 C {lab_pin.sym} 1780 0 0 0 {name=l26 lab=VSS}
+T {RLA3: as RLA1, unit 3 of the 4 in series (equal units match the two loads)} 2040 -90 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 2100 0 0 0 {name=RLA3 W=1 L=234.8 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2100 -30 0 0 {name=l27 lab=ra2}
 C {lab_pin.sym} 2100 30 0 0 {name=l28 lab=ra3}
 C {lab_pin.sym} 2080 0 0 0 {name=l29 lab=VSS}
+T {RLA4: as RLA1, unit 4 of the 4 in series (equal units match the two loads)} 2340 -90 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 2400 0 0 0 {name=RLA4 W=1 L=234.8 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2400 -30 0 0 {name=l30 lab=ra3}
 C {lab_pin.sym} 2400 30 0 0 {name=l31 lab=VSS}
@@ -69,14 +72,17 @@ C {sky130_fd_pr/res_high_po.sym} 2700 0 0 0 {name=RLB1 W=1 L=229.4 model=res_hig
 C {lab_pin.sym} 2700 -30 0 0 {name=l33 lab=OB}
 C {lab_pin.sym} 2700 30 0 0 {name=l34 lab=rb1}
 C {lab_pin.sym} 2680 0 0 0 {name=l35 lab=VSS}
+T {RLB2: as RLB1, unit 2 of the 4 in series} -60 210 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 0 300 0 0 {name=RLB2 W=1 L=229.4 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 270 0 0 {name=l36 lab=rb1}
 C {lab_pin.sym} 0 330 0 0 {name=l37 lab=rb2}
 C {lab_pin.sym} -20 300 0 0 {name=l38 lab=VSS}
+T {RLB3: as RLB1, unit 3 of the 4 in series} 240 210 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 300 300 0 0 {name=RLB3 W=1 L=229.4 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 300 270 0 0 {name=l39 lab=rb2}
 C {lab_pin.sym} 300 330 0 0 {name=l40 lab=rb3}
 C {lab_pin.sym} 280 300 0 0 {name=l41 lab=VSS}
+T {RLB4: as RLB1, unit 4 of the 4 in series} 540 210 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 600 300 0 0 {name=RLB4 W=1 L=229.4 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 600 270 0 0 {name=l42 lab=rb3}
 C {lab_pin.sym} 600 330 0 0 {name=l43 lab=VSS}
@@ -105,6 +111,7 @@ C {lab_pin.sym} 1820 330 0 0 {name=l57 lab=QA}
 C {lab_pin.sym} 1780 300 0 0 {name=l58 lab=QB}
 C {lab_pin.sym} 1820 270 0 0 {name=l59 lab=XA}
 C {lab_pin.sym} 1820 300 0 0 {name=l60 lab=VSTORE}
+T {MCPB: as MCPA, its cross-coupled mate (equal, for the latch offset)} 2040 210 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 300 0 0 {name=MCPB L=2 W=2 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 330 0 0 {name=l61 lab=QB}
 C {lab_pin.sym} 2080 300 0 0 {name=l62 lab=QA}
@@ -116,6 +123,7 @@ C {lab_pin.sym} 2420 270 0 0 {name=l65 lab=QA}
 C {lab_pin.sym} 2380 300 0 0 {name=l66 lab=QB}
 C {lab_pin.sym} 2420 330 0 0 {name=l67 lab=VSS}
 C {lab_pin.sym} 2420 300 0 0 {name=l68 lab=VSS}
+T {MCNB: as MCNA, its cross-coupled mate} 2640 210 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2700 300 0 0 {name=MCNB L=2 W=2 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2720 270 0 0 {name=l69 lab=QB}
 C {lab_pin.sym} 2680 300 0 0 {name=l70 lab=QA}
@@ -127,16 +135,19 @@ C {lab_pin.sym} 20 570 0 0 {name=l73 lab=QA}
 C {lab_pin.sym} -20 600 0 0 {name=l74 lab=CKN}
 C {lab_pin.sym} 20 630 0 0 {name=l75 lab=VSS}
 C {lab_pin.sym} 20 600 0 0 {name=l76 lab=VSS}
+T {MRQB: as MRQA, minimum-size reset switch (only discharges a latch node between decisions)} 240 510 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 600 0 0 {name=MRQB L=0.15 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 570 0 0 {name=l77 lab=QB}
 C {lab_pin.sym} 280 600 0 0 {name=l78 lab=CKN}
 C {lab_pin.sym} 320 630 0 0 {name=l79 lab=VSS}
 C {lab_pin.sym} 320 600 0 0 {name=l80 lab=VSS}
+T {MRXA: as MRQA, minimum-size reset switch (only discharges a latch node between decisions)} 540 510 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 600 0 0 {name=MRXA L=0.15 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 570 0 0 {name=l81 lab=XA}
 C {lab_pin.sym} 580 600 0 0 {name=l82 lab=CKN}
 C {lab_pin.sym} 620 630 0 0 {name=l83 lab=VSS}
 C {lab_pin.sym} 620 600 0 0 {name=l84 lab=VSS}
+T {MRXB: as MRQA, minimum-size reset switch (only discharges a latch node between decisions)} 840 510 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 600 0 0 {name=MRXB L=0.15 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 570 0 0 {name=l85 lab=XB}
 C {lab_pin.sym} 880 600 0 0 {name=l86 lab=CKN}
@@ -148,16 +159,19 @@ C {lab_pin.sym} 1220 630 0 0 {name=l89 lab=CKN}
 C {lab_pin.sym} 1180 600 0 0 {name=l90 lab=CLK}
 C {lab_pin.sym} 1220 570 0 0 {name=l91 lab=VSTORE}
 C {lab_pin.sym} 1220 600 0 0 {name=l92 lab=VSTORE}
+T {MKP2: NAND(CLK, EN) with MKP1, W 1 L 0.15: drives the tail switch and four resets in a few ns} 1440 510 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 600 0 0 {name=MKP2 L=0.15 W=1 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 630 0 0 {name=l93 lab=CKN}
 C {lab_pin.sym} 1480 600 0 0 {name=l94 lab=EN}
 C {lab_pin.sym} 1520 570 0 0 {name=l95 lab=VSTORE}
 C {lab_pin.sym} 1520 600 0 0 {name=l96 lab=VSTORE}
+T {MKN1: NAND(CLK, EN) lower stack, W 1 L 0.15 as MKP1} 1740 510 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 600 0 0 {name=MKN1 L=0.15 W=1 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 570 0 0 {name=l97 lab=CKN}
 C {lab_pin.sym} 1780 600 0 0 {name=l98 lab=CLK}
 C {lab_pin.sym} 1820 630 0 0 {name=l99 lab=nk}
 C {lab_pin.sym} 1820 600 0 0 {name=l100 lab=VSS}
+T {MKN2: NAND(CLK, EN) lower stack, W 1 L 0.15 as MKP1} 2040 510 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 600 0 0 {name=MKN2 L=0.15 W=1 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 570 0 0 {name=l101 lab=nk}
 C {lab_pin.sym} 2080 600 0 0 {name=l102 lab=EN}
@@ -169,6 +183,7 @@ C {lab_pin.sym} 2420 630 0 0 {name=l105 lab=ENB}
 C {lab_pin.sym} 2380 600 0 0 {name=l106 lab=EN}
 C {lab_pin.sym} 2420 570 0 0 {name=l107 lab=VSTORE}
 C {lab_pin.sym} 2420 600 0 0 {name=l108 lab=VSTORE}
+T {MEN: EN inverter nfet, minimum size; MEP twice as wide for equal edges} 2640 510 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2700 600 0 0 {name=MEN L=0.15 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2720 570 0 0 {name=l109 lab=ENB}
 C {lab_pin.sym} 2680 600 0 0 {name=l110 lab=EN}
@@ -180,56 +195,67 @@ C {lab_pin.sym} 20 930 0 0 {name=l113 lab=sa1}
 C {lab_pin.sym} -20 900 0 0 {name=l114 lab=QA}
 C {lab_pin.sym} 20 870 0 0 {name=l115 lab=VSTORE}
 C {lab_pin.sym} 20 900 0 0 {name=l116 lab=VSTORE}
+T {MSA2: NOR3 of the set-reset stage (as MSA1): pfet W 1 L 0.15, three in series} 240 810 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 900 0 0 {name=MSA2 L=0.15 W=1 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 930 0 0 {name=l117 lab=sa2}
 C {lab_pin.sym} 280 900 0 0 {name=l118 lab=ENB}
 C {lab_pin.sym} 320 870 0 0 {name=l119 lab=sa1}
 C {lab_pin.sym} 320 900 0 0 {name=l120 lab=VSTORE}
+T {MSA3: NOR3 of the set-reset stage (as MSA1): pfet W 1 L 0.15, three in series} 540 810 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 900 0 0 {name=MSA3 L=0.15 W=1 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 930 0 0 {name=l121 lab=CMP}
 C {lab_pin.sym} 580 900 0 0 {name=l122 lab=CMPB}
 C {lab_pin.sym} 620 870 0 0 {name=l123 lab=sa2}
 C {lab_pin.sym} 620 900 0 0 {name=l124 lab=VSTORE}
+T {MSA4: NOR3 of the set-reset stage (as MSA1): nfet at minimum size, W 0.42 L 0.15} 840 810 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 900 0 0 {name=MSA4 L=0.15 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 870 0 0 {name=l125 lab=CMP}
 C {lab_pin.sym} 880 900 0 0 {name=l126 lab=QA}
 C {lab_pin.sym} 920 930 0 0 {name=l127 lab=VSS}
 C {lab_pin.sym} 920 900 0 0 {name=l128 lab=VSS}
+T {MSA5: NOR3 of the set-reset stage (as MSA1): nfet at minimum size, W 0.42 L 0.15} 1140 810 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 900 0 0 {name=MSA5 L=0.15 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 870 0 0 {name=l129 lab=CMP}
 C {lab_pin.sym} 1180 900 0 0 {name=l130 lab=ENB}
 C {lab_pin.sym} 1220 930 0 0 {name=l131 lab=VSS}
 C {lab_pin.sym} 1220 900 0 0 {name=l132 lab=VSS}
+T {MSA6: NOR3 of the set-reset stage (as MSA1): nfet at minimum size, W 0.42 L 0.15} 1440 810 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 900 0 0 {name=MSA6 L=0.15 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 870 0 0 {name=l133 lab=CMP}
 C {lab_pin.sym} 1480 900 0 0 {name=l134 lab=CMPB}
 C {lab_pin.sym} 1520 930 0 0 {name=l135 lab=VSS}
 C {lab_pin.sym} 1520 900 0 0 {name=l136 lab=VSS}
+T {MSB1: the other NOR3 (as MSA1): pfet W 1 L 0.15, three in series} 1740 810 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 900 0 0 {name=MSB1 L=0.15 W=1 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 930 0 0 {name=l137 lab=sb1}
 C {lab_pin.sym} 1780 900 0 0 {name=l138 lab=QB}
 C {lab_pin.sym} 1820 870 0 0 {name=l139 lab=VSTORE}
 C {lab_pin.sym} 1820 900 0 0 {name=l140 lab=VSTORE}
+T {MSB2: the other NOR3 (as MSA1): its unused third input held at VSS, so the two NOR3s load QA and QB equally} 2040 810 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 900 0 0 {name=MSB2 L=0.15 W=1 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 930 0 0 {name=l141 lab=sb2}
 C {lab_pin.sym} 2080 900 0 0 {name=l142 lab=VSS}
 C {lab_pin.sym} 2120 870 0 0 {name=l143 lab=sb1}
 C {lab_pin.sym} 2120 900 0 0 {name=l144 lab=VSTORE}
+T {MSB3: the other NOR3 (as MSA1): pfet W 1 L 0.15, three in series} 2340 810 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 900 0 0 {name=MSB3 L=0.15 W=1 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 930 0 0 {name=l145 lab=CMPB}
 C {lab_pin.sym} 2380 900 0 0 {name=l146 lab=CMP}
 C {lab_pin.sym} 2420 870 0 0 {name=l147 lab=sb2}
 C {lab_pin.sym} 2420 900 0 0 {name=l148 lab=VSTORE}
+T {MSB4: the other NOR3 (as MSA1): nfet at minimum size, W 0.42 L 0.15} 2640 810 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2700 900 0 0 {name=MSB4 L=0.15 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2720 870 0 0 {name=l149 lab=CMPB}
 C {lab_pin.sym} 2680 900 0 0 {name=l150 lab=QB}
 C {lab_pin.sym} 2720 930 0 0 {name=l151 lab=VSS}
 C {lab_pin.sym} 2720 900 0 0 {name=l152 lab=VSS}
+T {MSB5: the other NOR3 (as MSA1): its unused third input held at VSS (equal loads), minimum size} -60 1110 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=MSB5 L=0.15 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 0 {name=l153 lab=CMPB}
 C {lab_pin.sym} -20 1200 0 0 {name=l154 lab=VSS}
 C {lab_pin.sym} 20 1230 0 0 {name=l155 lab=VSS}
 C {lab_pin.sym} 20 1200 0 0 {name=l156 lab=VSS}
+T {MSB6: the other NOR3 (as MSA1): nfet at minimum size, W 0.42 L 0.15} 240 1110 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 1200 0 0 {name=MSB6 L=0.15 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 1170 0 0 {name=l157 lab=CMPB}
 C {lab_pin.sym} 280 1200 0 0 {name=l158 lab=CMP}

@@ -1,6 +1,9 @@
 # Design failures met while building POCAL
 
-Each entry: what failed, its cause, and the fix. Newest last.
+Each entry: what failed, its cause, and the fix. Newest last. The figures in these notes come
+from the runs made while designing: private ngspice runs on the schematic netlists (scratch
+decks, not kept) or `signoff sim` of a bench, as each entry says; none is a sign-off figure
+(those are in README's results table, from the whole `signoff run`).
 
 ## Benches
 
