@@ -7,9 +7,9 @@ PYTHON ?= python3
 PDK ?= sky130A
 export PDK
 
-.PHONY: all netlists rtl test setup chain clean check-env
+.PHONY: all netlists rtl layout test setup chain clean check-env
 
-all: netlists rtl
+all: netlists rtl layout
 
 check-env:
 	@test -n "$$PDK_ROOT" || { echo "PDK_ROOT is not set: point it at the folder that holds $(PDK)" >&2; exit 2; }
@@ -42,3 +42,15 @@ rtl: build/rtl/trim_cosim.vvp
 build/rtl/trim_cosim.vvp: $(RTL_SRC)
 	@mkdir -p build/rtl
 	iverilog -g2012 -s trim_cosim -o $@ $(RTL_SRC)
+
+# Drawn core: the ladder from layout/ladder.tcl, written by Magic as build/layout/ladder.mag
+# (with its device cells) and ladder.gds. Magic reads the script with stdin from /dev/null, so
+# that a failing script ends the run instead of waiting at the prompt.
+layout: build/layout/ladder.gds
+
+build/layout/ladder.gds: layout/ladder.tcl | check-env
+	@mkdir -p build/layout
+	rm -f build/layout/ladder.mag build/layout/ladder.gds
+	cd build/layout && magic -dnull -noconsole -rcfile $$PDK_ROOT/$(PDK)/libs.tech/magic/$(PDK).magicrc \
+		../../layout/ladder.tcl < /dev/null > ladder.log 2>&1 || { cat ladder.log; exit 1; }
+	@test -s build/layout/ladder.mag -a -s build/layout/ladder.gds || { cat build/layout/ladder.log; echo "layout: Magic wrote no ladder.mag or ladder.gds" >&2; exit 1; }

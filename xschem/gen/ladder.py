@@ -1,12 +1,12 @@
 #!/usr/bin/env python3
-# Generator of xschem/ladder.sch, the 5-bit trim ladder: 307 identical res_high_po units and
+# Generator of xschem/ladder.sch, the 5-bit trim ladder: 291 identical res_high_po units and
 # a 5-level nfet tree. The schematic is generated from the unit count and the tap map below;
 # edit this file, then run: python3 xschem/gen/ladder.py xschem/ladder.sch
 # (tests/test_generated.py checks that the committed schematic is this script's output).
 import sys
-NU = 307          # identical units: tap k(c) = (272 - c)/307
-TOP = 272         # node of code 0, counted from VSS
-UL, UW = 5.8, 0.69
+NU = 291          # identical units: tap k(c) = (259 - c)/291
+TOP = 259         # node of code 0, counted from VSS
+UL, UW = 6.3, 0.69
 out = []
 A = out.append
 A("v {xschem version=3.4.5 file_version=1.2}")
@@ -16,8 +16,8 @@ ports = "VSTORE VSS VOUT FB C4 C3 C2 C1 C0".split()
 for i, p in enumerate(ports):
     sym = "ipin.sym" if p.startswith("C") else "iopin.sym"
     A(f"C {{{sym}}} {-400} {-600 + 40*i} 0 0 {{name=p{i+1} lab={p}}}")
-A("T {ladder: VOUT -> res_high_po string -> VSS, tap k(c) = (272 - c)/307 of R_TOT from VSS onto FB through a 5-level nfet tree;\n"
-  "VOUT = VREF/k(c) rises with the code: 00000 -> 0.564 V, 10000 -> 0.600 V, 11111 -> 0.637 V (LSB 2.3 mV at VREF 0.5 V).} -400 -900 0 0 0.4 0.4 {}")
+A("T {ladder: VOUT -> res_high_po string -> VSS, tap k(c) = (259 - c)/291 of R_TOT from VSS onto FB through a 5-level nfet tree;\n"
+  "VOUT = VREF/k(c) rises with the code: 00000 -> 0.562 V, 10000 -> 0.599 V, 11111 -> 0.638 V (-6.37 % / +6.36 %, steps 2.2-2.8 mV at VREF 0.5 V).} -400 -900 0 0 0.4 0.4 {}")
 lab = [0]
 def L(x, y, net, flip=0):
     lab[0] += 1
@@ -30,9 +30,10 @@ def node(n):
     return f"r{n}"
 # resistor string, 20 a row
 X0, Y0 = 0, 0
-A(f"T {{R1..R{NU}: {NU} identical res_high_po units W {UW} L {UL} (3.26 kohm with the head, R_TOT 1.0 Mohm, 0.6 uA at 0.6 V):\n"
-  f"the tap ratios are unit counts, so sheet, head and temperature drift cancel; one tap step is one unit (k step 1/307 = 0.00326);\n"
-  f"W 0.69 keeps the head under 13% of a unit and the unit area at 4 um2 (0.9% sigma each, well averaged over 307).}} 0 -200 0 0 0.3 0.3 {{}}")
+A(f"T {{R1..R{NU}: {NU} identical res_high_po units W {UW} L {UL} (3.42 kohm with the head, R_TOT 1.0 Mohm, 0.6 uA at 0.6 V):\n"
+  f"the tap ratios are unit counts, so sheet, head and temperature drift cancel; one tap step is one unit (k step 1/291 = 0.00344),\n"
+  f"which sets the span to +-6.36 %, 0.36 % over the 6 % minimum; W 0.69 keeps the head near 12% of a unit\n"
+  f"(1.7% sigma each from the kit's Pelgrom terms, 0.05% on k over 291 units).}} 0 -200 0 0 0.3 0.3 {{}}")
 for i in range(1, NU + 1):
     x = X0 + ((i - 1) % 20) * 200
     y = Y0 + ((i - 1) // 20) * 200
@@ -80,10 +81,5 @@ for k in range(5):
         L(x + 20, BY - 30, "VSTORE", 1); L(x - 20, BY, inp); L(x + 20, BY + 30, o, 1); L(x + 20, BY, "VSTORE", 1)
         A(f"C {{sky130_fd_pr/nfet_01v8.sym}} {x} {BY+200} 0 0 {{name=MBN{2*k+s+1} L=0.15 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}}")
         L(x + 20, BY + 170, o, 1); L(x - 20, BY + 200, inp); L(x + 20, BY + 230, "VSS", 1); L(x + 20, BY + 200, "VSS", 1)
-# estimated wire loads
-A("T {cw_*: estimated wire loads: the tree's output run to the FB pin (about 100 um of met1) and the ladder top run.} 0 5500 0 0 0.3 0.3 {}")
-A("C {capa.sym} 0 5700 0 0 {name=cw_fbt m=1 value=10f}")
-L(0, 5670, "FB", 1); L(0, 5730, "VSS", 1)
-A("C {capa.sym} 400 5700 0 0 {name=cw_top m=1 value=10f}")
-L(400, 5670, "VOUT", 1); L(400, 5730, "VSS", 1)
+# no estimated wire loads: the drawn ladder is simulated from its extraction
 open(sys.argv[1], "w").write("\n".join(out) + "\n")

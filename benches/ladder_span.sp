@@ -1,0 +1,60 @@
+POCAL ladder_span: trim reach of the ladder alone, from its tap ratio at codes 0 and 31
+* Prints span_pct, the smaller of 0.600 V - VREF/k(0) and VREF/k(31) - 0.600 V over 0.600 V
+* with VREF 0.5 V, and k0, k31, where k = V(FB)/V(VOUT) at the ladder's own pins.
+
+* store: bench supply through 0.1 ohm
+vsup vsrc 0 {vdd}
+rsup vsrc VSTORE 0.1
+
+* VOUT: 0.600 V through 0.5 ohm (the regulator's output resistance at DC) with the 1 uF output
+vout vouts 0 0.6
+rvout vouts VOUT 0.5
+cout VOUT vesr 1u
+resr vesr 0 0.05
+
+* code bits, VSTORE-level, each through 1 kohm (the logic's output resistance)
+vc4 c4s 0 0
+rc4 c4s C4 1k
+vc3 c3s 0 0
+rc3 c3s C3 1k
+vc2 c2s 0 0
+rc2 c2s C2 1k
+vc1 c1s 0 0
+rc1 c1s C1 1k
+vc0 c0s 0 0
+rc0 c0s C0 1k
+
+xlad VSTORE 0 VOUT FB C4 C3 C2 C1 C0 ladder
+
+* next stage: the amplifier's FB-side input device (W 30 L 1, bulk at its source), 3 uA of
+* tail from VSTORE, drain held near its mirror diode's 0.66 V
+xmp2 D2 FB TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+itail VSTORE TAIL 3u
+vd2 D2 0 0.66
+
+.control
+set num_threads=1
+save v(VOUT) v(FB) v(vsrc)
+let k0 = 0
+let k31 = 0
+op
+let const.k0 = v(FB)/v(VOUT)
+let rail = v(vsrc)
+alter vc4 dc = $&rail
+alter vc3 dc = $&rail
+alter vc2 dc = $&rail
+alter vc1 dc = $&rail
+alter vc0 dc = $&rail
+op
+let k31 = v(FB)/v(VOUT)
+let low = 0.6 - 0.5/k0
+let high = 0.5/k31 - 0.6
+let span = 100*high/0.6
+if low < high
+  let span = 100*low/0.6
+end
+echo "span_pct = $&span"
+echo "k0 = $&k0"
+echo "k31 = $&k31"
+.endc
+.end
