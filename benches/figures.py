@@ -1,20 +1,4 @@
 #!/usr/bin/env python3
-"""Reduces the raw cases that a POCAL bench leaves in its run folder to the figures that the
-specification's rows name, and prints them as "name = number".
-
-A deck prints one line per measured case into its log (ngspice's standard output):
-
-    case QUANTITY VALUE [key=value ...]
-
-for example "case vout 0.60213 temp=-40 rail=1.4 load=120". A deck that needs a waveform
-writes it with ngspice's wrdata (pairs of columns: time, value). This module then takes the
-worst case of each quantity, as the table BENCHES says, and prints the figure. Anything
-missing or unreadable is an error (exit status 1): a figure is never made up.
-
-Usage (as a sign-off post script, run in the project's root):
-    python3 benches/figures.py BENCH [RUN_DIR]
-RUN_DIR defaults to $SIGNOFF_DIR. The deck's log is RUN_DIR/run.log.
-"""
 import math
 import os
 import sys
@@ -92,24 +76,26 @@ def read_wrdata(path):
     return times, values
 
 
-def settle_time(times, values, start, band):
-    """Time from `start` until the waveform stays within `band` of its last value.
+def settle_time(times, values, start, band, settled):
+    """Time from `start` until the waveform stays within `band` of `settled`.
 
-    Zero if it never leaves the band after `start`; the whole remaining span if it is
-    still outside at the last point but one."""
+    Zero if it is inside from `start` on. A waveform that is outside the band at its last
+    point has not settled, and is an error."""
     if start < times[0] or start > times[-1]:
         raise FigureError(f"start {start} lies outside the waveform ({times[0]} to {times[-1]})")
-    final = values[-1]
+    if abs(values[-1] - settled) > band:
+        raise FigureError(f"the waveform ends {values[-1] - settled:+.4g} V from its settled value "
+                          f"{settled}, outside the {band} V band")
     last_out = None
     for t, v in zip(times, values):
-        if t >= start and abs(v - final) > band:
+        if t >= start and abs(v - settled) > band:
             last_out = t
     return 0.0 if last_out is None else last_out - start
 
 
-def overshoot(values):
-    """How far the waveform rises above its last value (zero if it never does)."""
-    return max(values) - values[-1]
+def overshoot(values, settled):
+    """How far the waveform rises above `settled` (zero if it never does)."""
+    return max(0.0, max(values) - settled)
 
 
 # Each bench: figure name -> how it is made from the cases.
@@ -121,11 +107,6 @@ def _reg(cases, run_dir):
         "eao_headroom_mv": 1e3 * min(values_of(cases, "eao_headroom", count=3)),
         "md_vds_mv": 1e3 * min(values_of(cases, "md_vds", count=3)),
     }
-
-
-def _chain(cases, run_dir):
-    extremes = values_of(cases, "vout_max", count=1) + values_of(cases, "vout_min", count=1)
-    return {"vout_err_mv": 1e3 * worst_deviation(extremes, 0.600)}
 
 
 STARTUP_BAND = 10e-3  # the specification's settling band
@@ -148,19 +129,35 @@ def _tag_float(tags, key):
         raise FigureError(f"a wave case needs a number {key}=") from None
 
 
+def _settled_values(cases):
+    settled = {}
+    for value, tags in cases.get("settled", []):
+        load = tags.get("load")
+        if load is None or load in settled:
+            raise FigureError("each settled case needs its own load=")
+        settled[load] = value
+    return settled
+
+
 def _startup(cases, run_dir):
     waves = cases.get("wave", [])
     if len(waves) != 2:
         raise FigureError("the startup log must name two power-ups (no load and 5 mA)")
+    settled = _settled_values(cases)
+    if len(settled) != 2:
+        raise FigureError("the startup log must give two settled values (no load and 5 mA)")
     over, settle = [], []
     for _, tags in waves:
         if "wave" not in tags:
             raise FigureError("a wave case needs wave=FILE")
+        if tags.get("load") not in settled:
+            raise FigureError(f"no settled value for the power-up with load={tags.get('load')}")
+        final = settled[tags["load"]]
         times, values = read_wrdata(os.path.join(run_dir, tags["wave"]))
         start, ramp_end, stop = (_tag_float(tags, k) for k in ("start", "ramp_end", "stop"))
         times, values = window(times, values, start, stop)
-        over.append(overshoot(values))
-        settle.append(settle_time(times, values, ramp_end, STARTUP_BAND))
+        over.append(overshoot(values, final))
+        settle.append(settle_time(times, values, ramp_end, STARTUP_BAND, final))
     return {
         "overshoot_mv": 1e3 * max(over),
         "settle_us": 1e6 * max(settle),
@@ -169,15 +166,34 @@ def _startup(cases, run_dir):
 
 
 def _stab(cases, run_dir):
-    # six cases (three loads x two ESRs); the phase margin at the first and last crossing
+    # 54 cases (three codes x three temperatures x three loads x two ESRs); the phase
+    # margin at the first and last crossing
     return {
-        "pm_deg": min(values_of(cases, "pm", count=12)),
-        "ugf_khz": max(values_of(cases, "ugf_khz", count=6)),
-        "gm_db": min(values_of(cases, "gm_db", count=6)),
+        "pm_deg": min(values_of(cases, "pm", count=108)),
+        "ugf_khz": max(values_of(cases, "ugf_khz", count=54)),
+        "gm_db": min(values_of(cases, "gm_db", count=54)),
     }
 
 
-BENCHES = {"reg": _reg, "chain": _chain, "startup": _startup, "stab": _stab}
+IQ_VOUT_BAND = 0.036  # the trim range, +-6 % of 0.600 V
+IQ_BIAS_RANGE = (0.25e-6, 1.0e-6)  # half to twice the active diode's 0.5 uA
+
+
+def _iq(cases, run_dir):
+    vout = values_of(cases, "vout_end", count=1)[0]
+    bias = values_of(cases, "adiode_bias", count=1)[0]
+    if abs(vout - 0.600) > IQ_VOUT_BAND:
+        raise FigureError(f"VOUT ends at {vout} V, not regulating: no quiescent current")
+    if not IQ_BIAS_RANGE[0] <= bias <= IQ_BIAS_RANGE[1]:
+        raise FigureError(f"the active diode's bias ends at {bias} A: no quiescent current")
+    return {
+        "iq_ua": 1e6 * values_of(cases, "isupply", count=1)[0],
+        "vout_end_v": vout,
+        "adiode_bias_ua": 1e6 * bias,
+    }
+
+
+BENCHES = {"reg": _reg, "startup": _startup, "stab": _stab, "iq": _iq}
 
 
 def figures(bench, run_dir):

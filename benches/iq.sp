@@ -1,8 +1,4 @@
 POCAL iq: quiescent current of the whole macro, no load, trim comparator off
-* The macro with its trim logic (d_cosim) at the corner's rail, RST_N released after 10 us,
-* TRIM_EN low, the beam at rest: VOUT regulates into its bleeder alone. The figure is the
-* VSTORE supply current averaged over the last 0.5 ms of a 1 ms transient.
-
 .include $ROOT/spice/pocal.spice
 
 vsup vsrc 0 {vdd}
@@ -24,11 +20,14 @@ cout VOUT vesr 1u
 resr vesr 0 0.05
 
 .control
-set num_threads=1
-save v(VOUT) i(vsup)
+save v(VOUT) i(vsup) @m.xdut.xrect.xad.xmnb.msky130_fd_pr__nfet_01v8[id]
 tran 1u 1m 0 5u
 meas tran isup avg i(vsup) from=0.5m to=1m
-let iq = -isup*1e6
-echo "iq_ua = $&iq"
+meas tran vend find v(VOUT) at=1m
+meas tran ibad find @m.xdut.xrect.xad.xmnb.msky130_fd_pr__nfet_01v8[id] at=1m
+let isupply = -isup
+echo "case isupply $&isupply"
+echo "case vout_end $&vend"
+echo "case adiode_bias $&ibad"
 .endc
 .end

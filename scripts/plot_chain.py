@@ -1,13 +1,11 @@
 #!/usr/bin/env python3
-"""Draws VOUT and VSTORE of one chain run against time and prints their range.
-
-Usage: plot_chain.py VOUT_WRDATA VSTORE_WRDATA OUT.png
-The inputs are the chain bench's wrdata files (time, value)."""
 import os
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 from figures import FigureError, read_wrdata  # noqa: E402
+
+USAGE = "usage: plot_chain.py VOUT_WRDATA VSTORE_WRDATA OUT.png"
 
 
 def summary(t_out, v_out, t_st, v_st):
@@ -20,7 +18,7 @@ def summary(t_out, v_out, t_st, v_st):
 
 def main(argv):
     if len(argv) != 4:
-        print(__doc__, file=sys.stderr)
+        print(USAGE, file=sys.stderr)
         return 2
     try:
         t_out, v_out = read_wrdata(argv[1])
@@ -40,7 +38,7 @@ def main(argv):
     ax1.set_ylabel("VOUT (mV)")
     ax2.plot([1e3 * t for t in t_st], v_st, lw=0.8, color="tab:orange")
     ax2.set_ylabel("VSTORE (V)")
-    ax2.set_xlabel("time (ms)")
+    ax2.set_xlabel("time from the store's release (ms)")
     ax1.set_title("POCAL chain: beam model to VOUT, 20 uA load (schematic)")
     fig.tight_layout()
     fig.savefig(argv[3])

@@ -1,11 +1,4 @@
-* POCAL: the levels above the leaf cells (the leaves are xschem schematics in xschem/,
-* netlisted to build/xschem/CELL.spice). Pins follow the plan's pin table.
-*
-* Bias currents from bmr (all 0.5-6 uA, named by their consumer):
-*   IB_AD  sourced by bmr into adiode (adiode holds an NMOS diode to VSS)
-*   IB_EA  sunk by bmr out of ea      (ea holds a PMOS diode to VSTORE)
-*   IB_TC  sunk by bmr out of tcomp, only while TRIM_EN is high
-*   IBL    sunk by bmr out of VOUT: the PTAT bleeder that is the regulator's minimum load
+* POCAL: the levels above the leaf cells (xschem schematics in xschem/)
 
 * Rectifier: negative-voltage converter, then the active diode onto the store.
 .subckt rect BP BN VSTORE VSS IB_AD
@@ -17,7 +10,10 @@ cw_vnvc VNVC VSS 30f
 
 * Regulator: reference, error amplifier, current-mirror gate drive, pass device, trimmed
 * ladder and trim comparator. The loop is closed at the level above (FBL = ladder tap out,
-* FBE = amplifier input), so that a bench can break it for a loop-gain probe.
+* FBE = amplifier input), so that a bench can break it for a loop-gain probe. The bias
+* currents from bmr are named by their consumer: IB_AD into adiode, IB_EA out of ea, IB_TC out
+* of tcomp (only while TRIM_EN is high), and IBL, the PTAT bleeder that is the regulator's
+* minimum load, out of VOUT.
 .subckt regulator VSTORE VSS VOUT VREF VTRIM TRIM_EN TRIM_CLK C4 C3 C2 C1 C0 CMP IB_AD FBL FBE
 xbmr VSTORE VSS TRIM_EN IB_AD IB_EA IB_TC VOUT bmr
 xea VSTORE VSS IB_EA VREF FBE EAO ea
@@ -34,22 +30,23 @@ cw_fb FBE VSS 15f
 
 * The macro: rectifier, regulator and the trim logic. The trim logic (rtl/trim_sar.sv) runs
 * as compiled Verilog in d_cosim (Icarus, image build/rtl/trim_cosim.vvp from `make rtl`);
-* bridges stand for its input buffers and output drivers: inputs switch at half the corner's
-* rail, 1 ns input delay; 1 ns clock-to-output in the logic; outputs drive 0 / {vdd} (the
-* corner's rail, not the instantaneous VSTORE: while the rail ramps they lead it) with 3 ns
-* edges. The code drives the TRIM_CODE pins and, through the ladder's own VSTORE-supplied
-* buffers, which restore levels and edges at the present rail, the tap tree. FBL and FBE are
-* one net (FB) here.
+* bridges stand for its input buffers and output drivers: inputs switch at half the logic's
+* supply, 1 ns input delay; 1 ns clock-to-output in the logic; outputs drive 0 / vlogic with
+* 3 ns edges. vlogic is a fixed level, not the instantaneous VSTORE, so while the rail ramps
+* the outputs lead it. It defaults to the corner's rail; a bench whose store sits elsewhere
+* (the chain holds 1.6 V at every corner) sets it to that level. The code drives the
+* TRIM_CODE pins and, through the ladder's own VSTORE-supplied buffers, which restore levels
+* and edges at the present rail, the tap tree. FBL and FBE are one net (FB) here.
 .subckt pocal BP BN VSTORE VSS VOUT VREF VTRIM TRIM_EN TRIM_CLK RST_N TRIM_DONE
-+ TRIM_CODE4 TRIM_CODE3 TRIM_CODE2 TRIM_CODE1 TRIM_CODE0
++ TRIM_CODE4 TRIM_CODE3 TRIM_CODE2 TRIM_CODE1 TRIM_CODE0 params: vlogic={vdd}
 xrect BP BN VSTORE VSS IB_AD rect
 xreg VSTORE VSS VOUT VREF VTRIM TRIM_EN TRIM_CLK TRIM_CODE4 TRIM_CODE3 TRIM_CODE2 TRIM_CODE1
 + TRIM_CODE0 CMP IB_AD FB FB regulator
 atin [TRIM_EN TRIM_CLK RST_N CMP] [d_en d_clk d_rstn d_cmp] pocal_in
-.model pocal_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n
+.model pocal_in adc_bridge in_low={vlogic/2} in_high={vlogic/2} rise_delay=1n fall_delay=1n
 atsar [d_en d_clk d_rstn d_cmp] [d_done d_c4 d_c3 d_c2 d_c1 d_c0] pocal_sar
 .model pocal_sar d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/trim_cosim.vvp"] delay=1n
 atout [d_done d_c4 d_c3 d_c2 d_c1 d_c0] [TRIM_DONE TRIM_CODE4 TRIM_CODE3 TRIM_CODE2 TRIM_CODE1
 + TRIM_CODE0] pocal_out
-.model pocal_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=3n t_fall=3n
+.model pocal_out dac_bridge out_low=0 out_high={vlogic} out_undef={vlogic/2} t_rise=3n t_fall=3n
 .ends pocal

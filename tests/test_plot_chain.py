@@ -1,4 +1,3 @@
-"""Short tests of the summary that scripts/plot_chain.py prints for a chain run."""
 import os
 import sys
 
