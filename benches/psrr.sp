@@ -1,7 +1,5 @@
-POCAL psrr: rejection from the store VSTORE to VOUT at 1 kHz, 5 mA load, loop closed, code 10000
-* A unit AC signal on the bench supply reaches the VSTORE pin through the source resistance
-* and the 22 uF store; the figure is taken against the pin itself.
-* Figure: psrr_1k_db = -20 log10 |v(VOUT)/v(VSTORE)| at 1 kHz.
+POCAL psrr: rejection from the store VSTORE to VOUT at 1 kHz, 5 mA load, loop closed, code 10000, at -40/27/85 C
+* the figure is taken against the VSTORE pin, behind the source resistance and the store
 
 .include $ROOT/spice/pocal.spice
 
@@ -46,8 +44,13 @@ rload VOUT 0 120
 
 .control
 set num_threads=1
-ac dec 10 100 10k
-let rej = -db(v(VOUT)/v(VSTORE))
-meas ac psrr_1k_db find rej at=1k
+foreach tc -40 27 85
+  option temp=$tc
+  ac dec 10 100 10k
+  let rej = -db(v(VOUT)/v(VSTORE))
+  * a fresh name in each analysis' plot: a failed measure leaves nothing, and the run is void
+  meas ac p1k find rej at=1k
+  echo "psrr_1k_db = $&p1k"
+end
 .endc
 .end

@@ -1,15 +1,5 @@
-POCAL stab: regulator loop gain at FB by Tian's method, loads 0.1/1/5 mA x ESR 10/100 mohm
-* The loop is broken between the ladder tap (FBL) and the amplifier input (FBE) by a 0 V
-* source vinj (FBE - FBL) and a current source iinj into FBE; both hold the operating point.
-* Run 1 injects a unit voltage (Tv = -v(FBL)/v(FBE)), run 2 a unit current into FBE
-* (Ti = i(vinj)/(1 - i(vinj)), the current into the ladder side over that into the amplifier);
-* the loop gain is T = (Tv*Ti - 1)/(Tv + Ti + 2), positive at DC for negative feedback.
-* Phase margin is 180 deg + phase(T) at |T| = 1, at the first and at the last crossing;
-* gain margin is -|T|dB where phase(T) first reaches -180 deg.
-* The deck prints each case as "case QUANTITY VALUE tags"; benches/figures.py reduces them,
-* and fails unless all six cases measured. Figures: pm_deg (worst of the six cases, first
-* and last crossing), ugf_khz (the highest crossover: the last 0 dB crossing, highest of the
-* six cases), gm_db (worst gain margin of the six cases).
+POCAL stab: regulator loop gain at FB by Tian's method over trim code, temperature, load and ESR
+* the loop is broken between the ladder tap (FBL) and the amplifier input (FBE)
 
 .include $ROOT/spice/pocal.spice
 
@@ -27,7 +17,7 @@ vten tens 0 0
 rten tens TRIM_EN 1k
 vclk clks 0 0
 rclk clks TRIM_CLK 1k
-* code 10000 (mid scale), VSTORE-level bits, each through 1 kohm (the logic's output)
+* code bits, VSTORE-level, each through 1 kohm (the logic's output); set in the loop below
 vc4 c4s 0 {vdd}
 rc4 c4s C4 1k
 vc3 c3s 0 0
@@ -46,7 +36,7 @@ cbeam BP BN 26.5n
 
 xreg VSTORE 0 VOUT VREF VTRIM TRIM_EN TRIM_CLK C4 C3 C2 C1 C0 CMP IB_AD FBL FBE regulator
 
-* loop probe
+* loop probe: a 0 V source and a zero current source, both holding the operating point
 vinj FBE FBL dc 0 ac 1
 iinj 0 FBE dc 0 ac 0
 
@@ -57,65 +47,96 @@ rload VOUT 0 120
 
 .control
 set num_threads=1
-foreach rl 6000 600 120
-  foreach re 0.01 0.1
-    alter rload $rl
-    alter resr $re
-    alter @vinj[acmag] = 1
-    alter @iinj[acmag] = 0
-    ac dec 20 10 1e9
-    let tv_run = -v(FBL)/v(FBE)
-    set vplot = $curplot
-    alter @vinj[acmag] = 0
-    alter @iinj[acmag] = 1
-    ac dec 20 10 1e9
-    let tv = {$vplot}.tv_run
-    let ti = i(vinj)/(1 - i(vinj))
-    let tl = (tv*ti - 1)/(tv + ti + 2)
-    let tdb = db(tl)
-    let tph = 180/pi*cph(tl)
-    * sentinels in this analysis' plot: a measure that finds nothing leaves them in place
-    let fc_first = -1
-    let fc_last = -1
-    let ph_first = 1000
-    let ph_last = 1000
-    let g180 = 1000
-    meas ac fc_first when tdb=0 cross=1
-    meas ac fc_last when tdb=0 cross=last
-    meas ac ph_first find tph when tdb=0 cross=1
-    meas ac ph_last find tph when tdb=0 cross=last
-    meas ac g180 find tdb when tph=-180 cross=1
-    let ok = 1
-    if fc_first <= 0
-      let ok = 0
-    end
-    if fc_last <= 0
-      let ok = 0
-    end
-    if ph_first > 999
-      let ok = 0
-    end
-    if ph_last > 999
-      let ok = 0
-    end
-    if g180 > 999
-      let ok = 0
-    end
-    let tdc = tdb[0]
-    if tdc <= 0
-      let ok = 0
-    end
-    if ok > 0
-      let pm_a = 180 + ph_first
-      let pm_b = 180 + ph_last
-      let fck = fc_last/1000
-      let gmc = -g180
-      echo "case pm $&pm_a rload=$rl esr=$re crossing=first t0_db=$&tdc"
-      echo "case pm $&pm_b rload=$rl esr=$re crossing=last"
-      echo "case ugf_khz $&fck rload=$rl esr=$re"
-      echo "case gm_db $&gmc rload=$rl esr=$re"
-    else
-      echo "stab: rload=$rl esr=$re has no crossover or no -180 deg point (t0_db=$&tdc)"
+let vrail = @vsup[dc]
+foreach code 00000 10000 11111
+  if $code = 00000
+    let high = 0
+    let low = 0
+  end
+  if $code = 10000
+    let high = vrail
+    let low = 0
+  end
+  if $code = 11111
+    let high = vrail
+    let low = vrail
+  end
+  alter vc4 dc = $&high
+  alter vc3 dc = $&low
+  alter vc2 dc = $&low
+  alter vc1 dc = $&low
+  alter vc0 dc = $&low
+  foreach tc -40 27 85
+    option temp=$tc
+    foreach rl 6000 600 120
+      foreach re 0.01 0.1
+        alter rload $rl
+        alter resr $re
+
+        * run 1: unit voltage, Tv = -v(FBL)/v(FBE)
+        alter @vinj[acmag] = 1
+        alter @iinj[acmag] = 0
+        ac dec 20 10 1e9
+        let tv_run = -v(FBL)/v(FBE)
+        set vplot = $curplot
+
+        * run 2: unit current into FBE, Ti = i(vinj)/(1 - i(vinj))
+        alter @vinj[acmag] = 0
+        alter @iinj[acmag] = 1
+        ac dec 20 10 1e9
+        let tv = {$vplot}.tv_run
+        let ti = i(vinj)/(1 - i(vinj))
+        * loop gain, positive at DC for negative feedback
+        let tl = (tv*ti - 1)/(tv + ti + 2)
+        let tdb = db(tl)
+        let tph = 180/pi*cph(tl)
+
+        * sentinels in this analysis' plot: a measure that finds nothing leaves them in place
+        let fc_first = -1
+        let fc_last = -1
+        let ph_first = 1000
+        let ph_last = 1000
+        let g180 = 1000
+        meas ac fc_first when tdb=0 cross=1
+        meas ac fc_last when tdb=0 cross=last
+        meas ac ph_first find tph when tdb=0 cross=1
+        meas ac ph_last find tph when tdb=0 cross=last
+        meas ac g180 find tdb when tph=-180 cross=1
+        let ok = 1
+        if fc_first <= 0
+          let ok = 0
+        end
+        if fc_last <= 0
+          let ok = 0
+        end
+        if ph_first > 999
+          let ok = 0
+        end
+        if ph_last > 999
+          let ok = 0
+        end
+        if g180 > 999
+          let ok = 0
+        end
+        let tdc = tdb[0]
+        if tdc <= 0
+          let ok = 0
+        end
+
+        set tags = "code=$code temp=$tc rload=$rl esr=$re"
+        if ok > 0
+          let pm_a = 180 + ph_first
+          let pm_b = 180 + ph_last
+          let fck = fc_last/1000
+          let gmc = -g180
+          echo "case pm $&pm_a $tags crossing=first t0_db=$&tdc"
+          echo "case pm $&pm_b $tags crossing=last"
+          echo "case ugf_khz $&fck $tags"
+          echo "case gm_db $&gmc $tags"
+        else
+          echo "stab: $tags has no crossover or no -180 deg point (t0_db=$&tdc)"
+        end
+      end
     end
   end
 end
