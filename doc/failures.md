@@ -106,8 +106,8 @@ decks, not kept) or `signoff sim` of a bench, as each entry says; none is a sign
     samples (efficiency −49 %, offset beyond −11 mV). Fix: 160 µm² per side, 16 µm² sink units.
 27. **A re-arm latch against residual chatter.** A latch meant to stop the chatter that
     mismatch still leaves made ngspice jump the NOR latch to a wrong static state at a 1 µs
-    time step; efficiency fell to 64 %. Fix: reverted; the residual chatter stays listed in
-    `signoff/pending` (`adiode_chatter`).
+    time step; efficiency fell to 64 %. Fix: reverted. The residual chatter was left open at
+    that point and was gone at tt after the sinks of entry 31.
 28. **5 V devices beyond the switches.** The first active diode used 5 V devices in its
     comparator (input pair, second stage, cascode), where the specification allows them only
     in the rectifier switches. Cause: VNVC was taken to reach VSTORE + 0.9 V while the store
@@ -129,3 +129,37 @@ decks, not kept) or `signoff sim` of a bench, as each entry says; none is a sign
     On 10 mismatch samples at tt every one switched exactly 20 times in 10 beam cycles
     (counted in a scratch run, not by a bench), so the residual chatter of entry 27 is gone
     there.
+
+## Trim span and the drawn ladder
+
+32. **Trim span short of ±6 %.** The 307-unit string with code 0 at node 272 reached
+    −5.95 % / +6.15 % about 0.600 V. Cause: one unit moves VOUT by about 2.35 mV, so 31 steps
+    of one unit out of 307 cannot span 12.6 %. Fix: 291 units with code 0 at node 259
+    (k(c) = (259 − c)/291), R_TOT 995 kΩ: ±6.36 % at tt, ss_cold and ff_hot (`ladder_span`
+    on the extracted ladder, `signoff run` of a working copy of `signoff/ladder.toml`).
+33. **First ladder layout: 6194 DRC errors.** Vias were drawn the size of their metal, so
+    every enclosure rule failed; the VOUT via2 sat under the MIM plate (capm.8) and FB's
+    metal3 ran 1.0 µm from it (capm.11, 1.34 µm). Fix: vias smaller than their landing
+    metal, VOUT brought in on a metal3 tongue beside the plate, the FB via3 moved 3 µm out.
+    Magic's batch DRC then reported 0.
+34. **Code-map deck lost its loop variables.** "&code: no such variable" after the first
+    `op`, as in entry 1. Fix: the vectors are made in the constants plot before any analysis.
+
+## Benches of the macro
+
+35. **The logic's image cannot serve a second analysis.** A start-up deck that ran `op`
+    after its transient got "This VVP simulation has already run and can not be reused", and
+    in any DC analysis the logic's outputs sat at 0. Fix: the start-up bench takes its settled
+    value from a second ngspice run that drives code 10000 onto the macro's `rect` and
+    `regulator` (the code that reset leaves), at the final rail, with the same loads,
+    temperature and seed.
+36. **`.option temp` loses to `.temp`.** A trim deck at 27 °C that set `.option temp=27`
+    ran at the corner's temperature, whichever line came first; a `.temp 27` after the
+    sign-off header wins. Fix: the chain's trim run writes `.temp 27` after the header.
+37. **Two chain benches, 2.4 mV apart.** With code 16 the old chain deck (search in the
+    control loop, code by bench sources) held VOUT at 604.2 mV, the macro's chain at
+    601.8 mV; the macro agrees with `iq` (602.25 mV) and the start-up operating point. The
+    cause in the old deck was not found before it was replaced.
+38. **A measure without its vector.** Dropping `.save` of the active diode's bias from the
+    `iq` deck left the bias measure empty. Fix: the bias is saved; `iq` gives no figure
+    unless VOUT is within ±36 mV of 0.600 V and the bias within 0.25–1.0 µA.
