@@ -7,7 +7,7 @@ PYTHON ?= python3
 PDK ?= sky130A
 export PDK
 
-.PHONY: all netlists rtl layout test setup chain clean check-env
+.PHONY: all netlists rtl layout layout-png test setup chain crossings clean check-env
 
 all: netlists rtl layout
 
@@ -23,13 +23,15 @@ build/xschem/%.spice: xschem/%.sch scripts/netlist.sh
 clean:
 	rm -rf build
 
-# The main job: the whole chain at typical from the beam model (VOUT, store, efficiency,
-# and build/chain_tt.png).
+# whole chain at typical: trim, then 22 ms of beam (VOUT, store, efficiency, build/chain_tt.png)
 chain: all
 	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
 	scripts/chain.sh tt
 
-# The tests: the measurement code's unit tests and the command-line error handling.
+# corner crossings, outside CI: each block's bench at six crossings into doc/crossings.md
+crossings: all
+	$(PYTHON) scripts/crossings.py doc/crossings.md
+
 test: all
 	@$(PYTHON) -c 'import pytest' 2>/dev/null || $(PYTHON) -m pip install --quiet pytest
 	$(PYTHON) -m pytest -q tests
@@ -43,14 +45,23 @@ build/rtl/trim_cosim.vvp: $(RTL_SRC)
 	@mkdir -p build/rtl
 	iverilog -g2012 -s trim_cosim -o $@ $(RTL_SRC)
 
-# Drawn core: the ladder from layout/ladder.tcl, written by Magic as build/layout/ladder.mag
-# (with its device cells) and ladder.gds. Magic reads the script with stdin from /dev/null, so
-# that a failing script ends the run instead of waiting at the prompt.
-layout: build/layout/ladder.gds
+# Drawn core: each block from its script layout/NAME.tcl (the ladder and the error amplifier,
+# sharing the primitives of layout/draw.tcl), written by Magic as build/layout/NAME.mag (with its
+# device cells) and NAME.gds. Magic reads the script with stdin from /dev/null, so that a failing
+# script ends the run instead of waiting at the prompt.
+LAYOUTS := ladder ea
+PYTHON_EXE ?= python3
 
-build/layout/ladder.gds: layout/ladder.tcl | check-env
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl layout/draw.tcl | check-env
 	@mkdir -p build/layout
-	rm -f build/layout/ladder.mag build/layout/ladder.gds
+	rm -f build/layout/$*.mag build/layout/$*.gds
 	cd build/layout && magic -dnull -noconsole -rcfile $$PDK_ROOT/$(PDK)/libs.tech/magic/$(PDK).magicrc \
-		../../layout/ladder.tcl < /dev/null > ladder.log 2>&1 || { cat ladder.log; exit 1; }
-	@test -s build/layout/ladder.mag -a -s build/layout/ladder.gds || { cat build/layout/ladder.log; echo "layout: Magic wrote no ladder.mag or ladder.gds" >&2; exit 1; }
+		../../layout/$*.tcl < /dev/null > $*.log 2>&1 || { cat $*.log; exit 1; }
+	@test -s build/layout/$*.mag -a -s build/layout/$*.gds || { cat build/layout/$*.log; echo "layout: Magic wrote no $*.mag or $*.gds" >&2; exit 1; }
+
+# Pictures of the drawn blocks for the documents (KLayout in batch, from the GDS).
+layout-png: layout
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/ea.gds doc/ea_layout.png
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/ladder.gds doc/ladder_layout.png

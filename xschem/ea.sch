@@ -77,19 +77,3 @@ C {lab_pin.sym} 1620 370 0 1 {name=l41 lab=VSTORE}
 C {lab_pin.sym} 1580 400 0 0 {name=l42 lab=X}
 C {lab_pin.sym} 1620 430 0 1 {name=l43 lab=EAO}
 C {lab_pin.sym} 1620 400 0 1 {name=l44 lab=VSTORE}
-T {cw_tail: estimated wire load, pair sources to tail (about 50 um met1)} -60 690 0 0 0.2 0.2 {}
-C {capa.sym} 0 800 0 0 {name=cw_tail m=1 value=5f}
-C {lab_pin.sym} 0 770 0 1 {name=l45 lab=TAIL}
-C {lab_pin.sym} 0 830 0 1 {name=l46 lab=VSS}
-T {cw_x: estimated wire load, MC2 to the MP3/MP4 gates (about 50 um met1)} 340 690 0 0 0.2 0.2 {}
-C {capa.sym} 400 800 0 0 {name=cw_x m=1 value=5f}
-C {lab_pin.sym} 400 770 0 1 {name=l47 lab=X}
-C {lab_pin.sym} 400 830 0 1 {name=l48 lab=VSS}
-T {cw_d1: estimated wire load, MP1 drain to MN1/MN1O (about 30 um met1)} 740 690 0 0 0.2 0.2 {}
-C {capa.sym} 800 800 0 0 {name=cw_d1 m=1 value=3f}
-C {lab_pin.sym} 800 770 0 1 {name=l49 lab=D1}
-C {lab_pin.sym} 800 830 0 1 {name=l50 lab=VSS}
-T {cw_d2: estimated wire load, MP2 drain to MN2/MN2O/MC2 (about 30 um met1)} 1140 690 0 0 0.2 0.2 {}
-C {capa.sym} 1200 800 0 0 {name=cw_d2 m=1 value=3f}
-C {lab_pin.sym} 1200 770 0 1 {name=l51 lab=D2}
-C {lab_pin.sym} 1200 830 0 1 {name=l52 lab=VSS}

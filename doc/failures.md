@@ -163,3 +163,23 @@ decks, not kept) or `signoff sim` of a bench, as each entry says; none is a sign
 38. **A measure without its vector.** Dropping `.save` of the active diode's bias from the
     `iq` deck left the bias measure empty. Fix: the bias is saved; `iq` gives no figure
     unless VOUT is within ±36 mV of 0.600 V and the bias within 0.25–1.0 µA.
+
+## Amplifier gain and supply rejection
+
+The figures below come from scratch loop-probe and gain decks on the schematic (not kept),
+at ff and ss as each entry says; the amplifier that passed is in `xschem/ea.sch`.
+
+39. **A wide output mirror.** MP3/MP4 at W 64 L 8 flattened A1 but cut the phase margin to
+    28° at ff, 1.8 V, 5 mA. Cause: 8.7 pF of gate on X puts a pole near 1.4 MHz. Fix:
+    MP3/MP4 at W 28 L 7 (196 µm² each).
+40. **A load-tracking tail inside the amplifier.** A copy of MD on EAO that steered tail
+    current gave 28–31° of phase margin and A1 of 33 dB at 1.4 V, 85 °C. Cause: above the X
+    pole the tail change is no longer common mode and acts as local feedback on EAO. Dropped.
+41. **Cascodes on both NMOS outputs.** A1 reached 56–60 dB at 1.8 V, but the EAO pole halved
+    and the phase margin fell to 28–38°. Fix: one cascode (MC2), on the X side only, where it
+    stops the rail reaching EAO through MN2O.
+42. **A wide short pair in triode.** A W 120 L 0.5 pair with its bulk at TAIL sat in triode at
+    ff, 85 °C (TAIL 0.65 V, D1 0.61 V), and A1 fell to 41 dB. Fix: the pair's bulk at VSTORE,
+    which raises its threshold and leaves 0.26 V of Vsd − Vdsat at ff_hot.
+43. **Large mirror loads.** NMOS loads at W 16 L 8 cost about 10° of phase margin against
+    W 8 L 4, from their gate capacitance on D1 and D2. Fix: all four at W 12 L 6.
