@@ -1,5 +1,4 @@
 POCAL codemap: VOUT at each of the 32 trim codes, closed loop, 1 mA, comparator off
-* Prints "case vout VALUE code=N" for N = 0 ... 31; benches/codemap.py reduces them.
 
 .include $ROOT/spice/pocal.spice
 

@@ -1,6 +1,4 @@
 POCAL ladder_span: trim reach of the ladder alone, from its tap ratio at codes 0 and 31
-* Prints span_pct, the smaller of 0.600 V - VREF/k(0) and VREF/k(31) - 0.600 V over 0.600 V
-* with VREF 0.5 V, and k0, k31, where k = V(FB)/V(VOUT) at the ladder's own pins.
 
 * store: bench supply through 0.1 ohm
 vsup vsrc 0 {vdd}

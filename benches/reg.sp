@@ -1,14 +1,6 @@
 POCAL reg: trim at 27 C, 1.6 V, 1 mA, then VOUT over load x rail x temperature with the code held
-* The trim is the successive-approximation search of the trim logic, done in this deck's
-* control loop: per bit, set the code sources, run one short transient in which the
-* transistor comparator (tcomp) decides on a TRIM_CLK edge, keep the bit if CMP is high.
-* The run keeps its mismatch draw across alterparam and reset.
-* The deck prints each case as "case QUANTITY VALUE tags"; benches/figures.py reduces them.
-* Figures: vout_err_mv (worst |VOUT - 0.600 V| after trim over loads 0/0.1/1/5 mA, rails
-* 1.4/1.6/1.8 V, -40/27/85 C), vout_untrimmed_err_mv (|VOUT - 0.600 V| at code 10000 at the
-* trim point), trim_code, vout_mid_before_mv / vout_mid_after_mv (code 10000 at the trim
-* point before the trim and after the sweep), eao_headroom_mv (VSTORE - EAO) and md_vds_mv
-* (drain-source voltage of the gate driver's MD) at 5 mA and 1.4 V, least over temperature.
+* the search runs in this deck's control loop, one short transient of the comparator a bit;
+* a run keeps its mismatch draw across alterparam and reset
 
 .include $ROOT/spice/pocal.spice
 

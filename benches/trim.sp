@@ -1,9 +1,4 @@
-* POCAL trim bench: the successive-approximation search of trim_sar (SystemVerilog, run by
-* Icarus through d_cosim inside the pocal macro) with the transistor regulator, ladder and
-* trim comparator. Trim conditions of the specification, held by the deck at every corner:
-* 27 C, store at 1.6 V, 1 mA load, VTRIM forced to 0.600 V, TRIM_CLK 100 kHz.
-* Prints trim_err_mv = |VOUT - VTRIM| after the search (settled), trim_code (the final code),
-* vout_mid_err_mv = VOUT - 0.600 V at code 10000 before the search (information).
+POCAL trim: the trim logic's search through d_cosim with the transistor regulator, 27 C, 1.6 V, 1 mA
 .include $ROOT/spice/pocal.spice
 
 * store: a 1.6 V supply through 0.5 ohm into the 22 uF store (10 mohm ESR)

@@ -89,8 +89,8 @@ C {lab_pin.sym} 20 570 0 1 {name=l47 lab=TRIM_ENB}
 C {lab_pin.sym} -20 600 0 0 {name=l48 lab=TRIM_EN}
 C {lab_pin.sym} 20 630 0 1 {name=l49 lab=VSS}
 C {lab_pin.sym} 20 600 0 1 {name=l50 lab=VSS}
-T {MNBL: 16 units (8x MN1): PTAT bleeder of about 4 uA from VOUT (its 0.6 V drain keeps it saturated)} 440 510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 600 0 0 {name=MNBL L=2 W=8 nf=1 mult=16 model=nfet_01v8 spiceprefix=X}
+T {MNBL: 14 units (7x MN1): PTAT bleeder of 3.5 uA from VOUT at 27 C, the minimum load of the gate drive (its 0.6 V drain keeps it saturated)} 440 510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 600 0 0 {name=MNBL L=2 W=8 nf=1 mult=14 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 570 0 1 {name=l51 lab=IBL}
 C {lab_pin.sym} 380 600 0 0 {name=l52 lab=NG}
 C {lab_pin.sym} 420 630 0 1 {name=l53 lab=VSS}
@@ -147,3 +147,21 @@ T {cw_ng: estimated wire load of NG to the NMOS mirrors (about 100 um)} 2040 810
 C {capa.sym} 2000 900 0 0 {name=cw_ng m=1 value=10f}
 C {lab_pin.sym} 2000 870 0 1 {name=l85 lab=NG}
 C {lab_pin.sym} 2000 930 0 1 {name=l86 lab=VSS}
+T {MPLK: lvt W 100 L 1 (nf 10), one pass block held off (gate at its source): it leaks 1/30 of the 3 mm pass at every corner (a few % more, its Vsd being larger)} 840 1110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 1200 0 0 {name=MPLK L=1 W=100 nf=10 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 820 1230 0 1 {name=l87 lab=LK}
+C {lab_pin.sym} 780 1200 0 0 {name=l88 lab=VSTORE}
+C {lab_pin.sym} 820 1170 0 1 {name=l89 lab=VSTORE}
+C {lab_pin.sym} 820 1200 0 1 {name=l90 lab=VSTORE}
+T {MNLK: W 4 L 1 diode of the replica leakage (0.1 uA at ff, 85 C, 1.8 V; below 1 nA at 27 C), the unit of the MNBK mirror} 1240 1110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=MNLK L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 1170 0 1 {name=l91 lab=LK}
+C {lab_pin.sym} 1180 1200 0 0 {name=l92 lab=LK}
+C {lab_pin.sym} 1220 1230 0 1 {name=l93 lab=VSS}
+C {lab_pin.sym} 1220 1200 0 1 {name=l94 lab=VSS}
+T {MNBK: 90 units of MNLK sink 90x the replica from VOUT, three times the pass leakage (9.3 uA at ff, 85 C, 1.8 V), on top of MNBL; 30 nA at tt, 27 C. One block of replica, not more, because its own current is drawn from the store} 1640 1110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1200 0 0 {name=MNBK L=1 W=4 nf=1 mult=90 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 1170 0 1 {name=l95 lab=IBL}
+C {lab_pin.sym} 1580 1200 0 0 {name=l96 lab=LK}
+C {lab_pin.sym} 1620 1230 0 1 {name=l97 lab=VSS}
+C {lab_pin.sym} 1620 1200 0 1 {name=l98 lab=VSS}

@@ -183,3 +183,23 @@ at ff and ss as each entry says; the amplifier that passed is in `xschem/ea.sch`
     which raises its threshold and leaves 0.26 V of Vsd − Vdsat at ff_hot.
 43. **Large mirror loads.** NMOS loads at W 16 L 8 cost about 10° of phase margin against
     W 8 L 4, from their gate capacitance on D1 and D2. Fix: all four at W 12 L 6.
+
+## Bleeder against the pass leakage
+
+The figures come from a scratch closed-loop deck at 0 mA with a probe in each branch on VOUT
+and a second pass array held at Vsg = 0 (schematic, not kept), and from `signoff sim` of
+`reg`, `iq` and `eff` with `--samples 0`.
+
+44. **A bleeder that grows everywhere does not fit.** At ff, 85 °C, 1.8 V the 3 mm pass leaks
+    2.85 µA at Vsg = 0, against a PTAT bleeder of 5.7 µA (2.0 times; 3 wanted), and VOUT at
+    0 mA sat 3.05 mV above its 1 mA point there. Tripling the PTAT bleeder would have cost
+    about 8 µA at tt, where the quiescent current was already 24.5 µA. Fix: a leakage
+    replica (entry 46).
+45. **A large replica draws from the store.** A replica of three pass blocks (1/10 of the
+    pass) mirrored 3 times into VOUT held 1.75 mV at 0 mA, ff_hot, but its own leakage, drawn
+    from the store, cut the rectifier's efficiency at ff_hot from 94.18 to 93.80 %. With a
+    2 times mirror the 0 mA error stayed at 1.98 mV, too close to the 2 mV budget.
+46. **Leakage-tracking bleeder.** One pass block held off (W 100 L 1, 1/30 of the pass) feeds
+    a W 4 L 1 diode mirrored 90 times into VOUT, beside a PTAT part cut from 16 to 14 units:
+    14.3 µA of sink at ff, 85 °C (5.0 times the leakage), 0 mA error 1.75 mV there, 3.59 µA
+    at tt, quiescent current at tt 24.02 µA (24.50 before).
