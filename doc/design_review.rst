@@ -106,8 +106,8 @@ changes the architecture (blocks, pins, the load-tracking drive), and none eases
      - L 1 µm, 3 mm as 30 blocks of W 100; PG diode W 15 L 1 (still 200:1)
      - L 0.35 leaked ≈ 256 µA at ff, 85 °C (the bleeder is 6 µA); at L 1 and 2 mm the array
        could not charge the 1 µF fast enough on a 5 mA start-up at ss, −40 °C (112 µs). The
-       3 mm array leaks 2.85 µA at ff, 85 °C, 1.8 V: the bleeder is 2.0 times that, not the
-       3 times of R5 (listed in ``signoff/pending`` as ``bleeder_margin``)
+       3 mm array leaks 2.85 µA at ff, 85 °C, 1.8 V: the PTAT bleeder alone was 2.0 times
+       that, not the 3 times of R5, hence the leakage-tracking bleeder below
    * - ``ea`` tail 6 µA (R7), mirror diodes as sized by the first cut
      - tail 7 µA; FB-side mirror W 16 L 8 (W/L 2, as the VREF side)
      - phase margin at ff, 85 °C, 5 mA after the pass grew; 6 mV of offset drift at ff, 85 °C
@@ -115,3 +115,138 @@ changes the architecture (blocks, pins, the load-tracking drive), and none eases
    * - FB pole ≥ 3 MHz from tree switches ≤ 5 kΩ; feed-forward capacitor in reserve (R7)
      - the reserve used: 2.1 pF MIM from VOUT to FB
      - the string's 140 kΩ Thevenin resistance alone puts the FB pole near 2.2 MHz
+   * - PTAT bleeder of ≈ 4 µA, ≥ 3 times the pass leakage at ff, 85 °C (R5)
+     - PTAT part of 14 units beside a leakage replica (one pass block held off, mirrored 90
+       times): 3.6 µA at tt, 14.3 µA at ff, 85 °C, 1.8 V
+     - the PTAT bleeder alone could reach 3 times only by raising the quiescent current at tt
+       past its limit (entries 44–46 of ``doc/failures.md``)
+   * - trim ladder of 307 units, k(c) = 0.887 − c·0.101/31 (R3)
+     - 291 units, k(c) = (259 − c)/291
+     - the 307-unit string spanned −5.95 % / +6.15 %, short of ±6 % (entry 32)
+   * - ``ea`` with W/L 2 output devices, tail 6–7 µA; ``gdrv`` MD W 10 L 0.35, Rs 10 kΩ
+     - tail 8 µA, equal loads W 12 L 6, cascode MC2 on the X side, MP3/MP4 W 28 L 7, pair bulk at
+       VSTORE; MD W 12 L 0.15, Rs 9 kΩ with a 35 pF MIM lead capacitor across it
+     - amplifier gain, supply rejection at ss, 85 °C and phase margin at low trim codes
+       (F1–F4 below; entries 39–43)
+
+Review of first light
+---------------------
+
+The first landing was reviewed on its netlists and benches: operating points, loop gains and
+rejection re-simulated at the corners and at crossings inside the specification's ranges, and
+slips planted in copies to see which row would catch them. Each case below was then run again
+on the design as it now stands. Figures marked "extracted" come from the macro's whole
+``signoff run`` with the drawn ``ea`` and ``ladder`` extracted (README, Results); the others
+name their run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 32 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - F1
+     - Phase margin at low trim codes: 42.2° at code 00000, ff, 27 °C, 1.8 V, 5 mA, 10 mΩ; the
+       loop bench ran code 10000 only.
+     - breaks phase_margin
+     - ``stab`` sweeps codes 00000/10000/11111 and −40/27/85 °C inside each corner (54 cases).
+       Amplifier resized (entries 39–43 of ``doc/failures.md``), and a 35 pF MIM capacitor across
+       the driver's degeneration resistor gives phase lead at heavy load: worst PM_FIGURE.
+     - ``phase_margin``; crossing ``ff_27c_1v8``
+   * - F2
+     - PSRR 38.3 dB at ss, 85 °C, 1.4 V: X and EAO follow VSTORE through the output conductance
+       of MN2O and MP4.
+     - breaks psrr_1k
+     - Cascode MC2 on the X side, output mirror at W 28 L 7; ``psrr`` sweeps −40/27/85 °C inside
+       each corner: worst PSRR_FIGURE.
+     - ``psrr_1k``; crossing ``ss_hot_1v4``
+   * - F3
+     - Amplifier gain 43.2 dB at ss_cold and 40.3 dB at ss, 85 °C, 1.4 V; load regulation
+       3.2–4.8 mV from 0 to 5 mA.
+     - erodes vout_trimmed
+     - Same change: A1 45.3–48.0 dB (``ea_gain``, extracted ``ea``). Deviation from the 1 mA
+       trim point over 0–5 mA: 1.93 mV tt, 1.91 mV ss_cold, 1.75 mV ff_hot with the bleeder of
+       F5 (schematic, ``reg`` cases with ``--samples 0``), inside the 2 mV budget.
+     - ``ea_gain``; ``vout_trimmed``
+   * - F3b
+     - Line regulation 2.25 mV from 1.4 to 1.8 V at 5 mA, ss_cold.
+     - erodes vout_trimmed
+     - Same change: 1.39 mV worst over load and temperature (0.67 mV at 1 mA, 27 °C, tt); the
+       0.7 mV budget is still missed.
+     - ``vout_trimmed``; ``signoff/pending`` (``line_regulation``)
+   * - F4
+     - Input pair 65 mV from triode at ff_hot; unequal load diodes (10–14 mV of Vgs) set the
+       pair at unequal Vsd.
+     - erodes margin
+     - All four NMOS loads W 12 L 6; the pair's bulk at VSTORE: 0.26 V of Vsd − Vdsat at ff_hot.
+     - ``vout_trimmed`` over temperature
+   * - F5
+     - Bleeder 2.0 times the pass leakage at ff, 85 °C, 1.8 V, no load (budget 3 times).
+     - erodes margin
+     - A replica of one pass block, held off, mirrored 90 times into VOUT beside a PTAT part of
+       14 units: 5.0 times the leakage at ff, 85 °C, 1.8 V, and VOUT at 0 mA within 1.75 mV of
+       its 1 mA point there (was 3.05 mV); the quiescent current at tt fell from 24.50 to
+       24.02 µA (schematic, ``signoff sim`` of ``reg`` and ``iq`` with ``--samples 0``).
+     - ``vout_trimmed`` at 0 mA, ff_hot
+   * - F6
+     - VNVC at 1.919 V on 1.8 V devices of ``adiode``, store at 1.8 V, ff_hot.
+     - erodes margin
+     - Not seen again: the ``eff`` bench now prints the highest VNVC, 1.874 V at ff_hot with the
+       store held at 1.8 V, and 1.860 V held at 1.825 V (a scratch copy of the deck, the shunt's
+       level at the beam's peak current); the largest terminal-to-terminal voltage on a 1.8 V
+       device there is 1.77 V (MPB, source to drain). The peak is a narrow spike whose height
+       moved by up to 70 mV with changes elsewhere in the macro (time step), so it is printed
+       and gates nothing yet.
+     - ``eff`` prints ``vnvc_max_v``; ``signoff/pending`` (``device_stress``)
+   * - F7
+     - The chain rows pass with the rectifier open (store 1.600 → 1.557 V, VOUT error 4.18 mV).
+     - false pass
+     - Project rows: the store must end the beam run above its start (``chain_store_rise``)
+       with the shunt below 1 µA (``chain_shunt_off``). With the NVC output open in a scratch
+       copy of the macro the store fell 42.9 mV at tt and the row failed.
+     - ``chain_store_rise``, ``chain_shunt_off``
+   * - F8
+     - Start-up took its settled value from the window's last sample: a slow 30 mV overshoot read
+       1.4 mV, a VOUT that never started read 0.
+     - false pass
+     - Settled value from a second run at the final rail with the same loads, code, temperature
+       and seed; a power-up that never enters the band, or ends outside it, gives no figure.
+     - ``startup_overshoot``, ``startup_settle``
+   * - F9
+     - No row checks the code map: C0 and C1 swapped at the ladder passed every row.
+     - false pass
+     - ``codemap`` bench (32 codes, closed loop) with project rows on the least and largest step;
+       the swap in a scratch deck gave a least step of −2.76 mV and a largest of 5.55 mV.
+     - ``code_map_monotonic``, ``code_map_step``
+   * - F10
+     - The chain bench was not the macro: bench sources for the code and the search in the
+       control loop.
+     - fidelity
+     - The chain runs ``pocal`` with its logic in d_cosim. Away from 27 °C the trim runs at
+       27 °C first and a second run starts with the register holding that code.
+     - ``chain_typical``, ``chain_corners``
+   * - F11
+     - ``iq`` did not confirm its conditions: a block that died in the transient read as a low,
+       passing current.
+     - false pass
+     - No figure unless VOUT ends within ±36 mV of 0.600 V and the active diode's bias within
+       0.25–1.0 µA.
+     - ``quiescent``
+   * - F12
+     - Tests passed with the start-up band at 5 or 20 mV and with a count dropped; a test and a
+       mistyped corner emptied a good run folder.
+     - false pass
+     - Known answers off the band's edges, a test per count, names checked before a run, tests
+       in a configuration of their own.
+     - ``make test``
+   * - F13
+     - Trim span −5.95 % / +6.15 %; steps 2.08–2.64 mV, so half the largest step is 1.32 mV
+       against the 1.16 mV of the trim budget.
+     - breaks ladder_span
+     - 291 units, code 0 at node 259: ±6.36 % (extracted ladder). Steps are one unit each,
+       2.16–2.78 mV. Any span of 6 % or more over 31 codes needs a mean step of 2.32 mV, so half
+       the largest step cannot be 1.16 mV with margin on the span; the trim rows hold.
+     - ``ladder_span``; ``trim_mismatch``; ``signoff/pending`` (``trim_step_budget``)
