@@ -23,56 +23,56 @@ C {lab_pin.sym} 420 -30 0 1 {name=l5 lab=VSTORE}
 C {lab_pin.sym} 380 0 0 0 {name=l6 lab=IB}
 C {lab_pin.sym} 420 30 0 1 {name=l7 lab=TAIL}
 C {lab_pin.sym} 420 0 0 1 {name=l8 lab=VSTORE}
-T {MP1: W 30 L 1 - pair, 4 uA, gm/Id about 16; 30 um2 for sigma(Vos) 2 mV; bulk at VSTORE: the body effect lifts TAIL, so the pair keeps Vsd - Vdsat >= 0.25 V at ff, 85 C (0.1 V with bulk at TAIL)} 740 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 0 0 0 {name=MP1 L=1 W=30 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {MP1: 4 x W 7.5 L 1 (mult 4, the drawn units) - pair, 4 uA, gm/Id about 16; 30 um2 for sigma(Vos) 2 mV; bulk at VSTORE: the body effect lifts TAIL, so the pair keeps Vsd - Vdsat >= 0.25 V at ff, 85 C (0.1 V with bulk at TAIL)} 740 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 0 0 0 {name=MP1 L=1 W=7.5 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 1 {name=l9 lab=TAIL}
 C {lab_pin.sym} 780 0 0 0 {name=l10 lab=VREF}
 C {lab_pin.sym} 820 30 0 1 {name=l11 lab=D1}
 C {lab_pin.sym} 820 0 0 1 {name=l12 lab=VSTORE}
 T {MP2: as MP1 (FB side); L 1 keeps the gate capacitance on FB that CFF was sized for} 1140 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=MP2 L=1 W=30 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=MP2 L=1 W=7.5 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l13 lab=TAIL}
 C {lab_pin.sym} 1180 0 0 0 {name=l14 lab=FB}
 C {lab_pin.sym} 1220 30 0 1 {name=l15 lab=D2}
 C {lab_pin.sym} 1220 0 0 1 {name=l16 lab=VSTORE}
-T {MN1: W 12 L 6 - VREF-side mirror diode; all four NMOS loads equal, so D1 and D2 sit at one Vgs; L 6 not 8: more gate on D1 and D2 cost phase margin} 1540 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=MN1 L=6 W=12 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {MN1: 2 x W 6 L 6 (mult 2) - VREF-side mirror diode; all four NMOS loads equal, so D1 and D2 sit at one Vgs; L 6 not 8: more gate on D1 and D2 cost phase margin} 1540 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=MN1 L=6 W=6 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 1 {name=l17 lab=D1}
 C {lab_pin.sym} 1580 0 0 0 {name=l18 lab=D1}
 C {lab_pin.sym} 1620 30 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 1620 0 0 1 {name=l20 lab=VSS}
 T {MN1O: as MN1, ratio 1 - pulls EAO down; L 6 for ro; Vdsat 0.14 V against EAO 0.36 V at ff, 85 C, 0.1 mA} 1940 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=MN1O L=6 W=12 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=MN1O L=6 W=6 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 -30 0 1 {name=l21 lab=EAO}
 C {lab_pin.sym} 1980 0 0 0 {name=l22 lab=D1}
 C {lab_pin.sym} 2020 30 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 2020 0 0 1 {name=l24 lab=VSS}
 T {MN2: as MN1 (FB side)} -60 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MN2 L=6 W=12 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MN2 L=6 W=6 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l25 lab=D2}
 C {lab_pin.sym} -20 400 0 0 {name=l26 lab=D2}
 C {lab_pin.sym} 20 430 0 1 {name=l27 lab=VSS}
 C {lab_pin.sym} 20 400 0 1 {name=l28 lab=VSS}
 T {MN2O: as MN1, ratio 1 - under the cascode MC2} 340 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=MN2O L=6 W=12 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=MN2O L=6 W=6 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 370 0 1 {name=l29 lab=NC}
 C {lab_pin.sym} 380 400 0 0 {name=l30 lab=D2}
 C {lab_pin.sym} 420 430 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 420 400 0 1 {name=l32 lab=VSS}
-T {MC2: lvt W 20 L 0.5 cascode, gate on D2 - MN2O sits at Vgs(MN2) - Vgs(MC2); X follows VSTORE, and without it the gds of MN2O carried the rail into EAO (PSRR 38 dB); off the EAO node and its swing} 740 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 400 0 0 {name=MC2 L=0.5 W=20 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {MC2: lvt 4 x W 5 L 0.5 (mult 4) cascode, gate on D2 - MN2O sits at Vgs(MN2) - Vgs(MC2); X follows VSTORE, and without it the gds of MN2O carried the rail into EAO (PSRR 38 dB); off the EAO node and its swing} 740 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 400 0 0 {name=MC2 L=0.5 W=5 nf=1 mult=4 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 370 0 1 {name=l33 lab=X}
 C {lab_pin.sym} 780 400 0 0 {name=l34 lab=D2}
 C {lab_pin.sym} 820 430 0 1 {name=l35 lab=NC}
 C {lab_pin.sym} 820 400 0 1 {name=l36 lab=VSS}
-T {MP3: W 28 L 7 - output mirror diode to VSTORE; lvt: Vsg 0.86 V at ss -40 C; 196 um2 of gate on X each: larger ones lowered the X pole and the phase margin} 1140 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 400 0 0 {name=MP3 L=7 W=28 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {MP3: 2 x W 14 L 7 (mult 2) - output mirror diode to VSTORE; lvt: Vsg 0.86 V at ss -40 C; 196 um2 of gate on X each: larger ones lowered the X pole and the phase margin} 1140 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 400 0 0 {name=MP3 L=7 W=14 nf=1 mult=2 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 370 0 1 {name=l37 lab=VSTORE}
 C {lab_pin.sym} 1180 400 0 0 {name=l38 lab=X}
 C {lab_pin.sym} 1220 430 0 1 {name=l39 lab=X}
 C {lab_pin.sym} 1220 400 0 1 {name=l40 lab=VSTORE}
 T {MP4: as MP3, ratio 1 - pulls EAO up; W/L 4 keeps Vdsat near 0.12 V, so ro holds at Vsd 0.35 V (EAO at 5 mA, ss, 1.4 V)} 1540 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 400 0 0 {name=MP4 L=7 W=28 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 400 0 0 {name=MP4 L=7 W=14 nf=1 mult=2 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 370 0 1 {name=l41 lab=VSTORE}
 C {lab_pin.sym} 1580 400 0 0 {name=l42 lab=X}
 C {lab_pin.sym} 1620 430 0 1 {name=l43 lab=EAO}

@@ -203,3 +203,20 @@ and a second pass array held at Vsg = 0 (schematic, not kept), and from `signoff
     a W 4 L 1 diode mirrored 90 times into VOUT, beside a PTAT part cut from 16 to 14 units:
     14.3 µA of sink at ff, 85 °C (5.0 times the leakage), 0 mA error 1.75 mV there, 3.59 µA
     at tt, quiescent current at tt 24.02 µA (24.50 before).
+
+## Phase margin on the extracted amplifier
+
+47. **Margin lost to wiring on EAO.** With the drawn `ea` extracted the worst phase margin fell
+    from 50.15° to 42.5° (ff_hot, code 00000, 27 °C, 1 mA, 10 mΩ; whole `signoff run` of the
+    macro). Two runs at ff_hot told the causes apart: the schematic drawn as the layout's
+    units (pair 4 × W 7.5, loads 2 × W 6, MC2 4 × W 5, MP3/MP4 2 × W 14) gave 50.5°, and the same
+    with the extracted netlist's 51 wire capacitors 43.3°. Cause: 23 fF of wiring on EAO is
+    large beside the driver's small gate, and the EAO pole fell (crossover 824 → 632 kHz).
+    Fix: the schematic now holds the drawn units, and the driver was retuned (entry 48).
+48. **Driver retuned against the start-up.** On a reduced loop bench (codes 00000 and 10000,
+    27 and 85 °C, 1 and 5 mA, 10 mΩ) on the extracted core at ff_hot: CS of 8, 24 and 32 MIM
+    units gave 38.3°, 43.2° and 40.0° (the lead is needed at 5 mA, but more of it raises the
+    5 mA crossover); MMD W 8 alone 43.5°; RS L 24 gave 49.1° but settled in 116 µs at ss_cold
+    (limit 100 µs), since a larger RS lowers the current MMD can sink while the store ramps
+    under 5 mA; RS L 30 left 161 mV of EAO headroom. Chosen: RS L 21 (10.5 kΩ), CS 20 units
+    (44 pF), MMD W 10: 46.96° worst on the full bench, start-up 95.5 µs at ss_cold.
