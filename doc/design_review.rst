@@ -125,7 +125,8 @@ changes the architecture (blocks, pins, the load-tracking drive), and none eases
      - the 307-unit string spanned −5.95 % / +6.15 %, short of ±6 % (entry 32)
    * - ``ea`` with W/L 2 output devices, tail 6–7 µA; ``gdrv`` MD W 10 L 0.35, Rs 10 kΩ
      - tail 8 µA, equal loads W 12 L 6, cascode MC2 on the X side, MP3/MP4 W 28 L 7, pair bulk at
-       VSTORE; MD W 12 L 0.15, Rs 9 kΩ with a 35 pF MIM lead capacitor across it
+       VSTORE, every device as the units drawn; MD W 10 L 0.15, Rs 10.5 kΩ with a 44 pF MIM lead
+       capacitor across it
      - amplifier gain, supply rejection at ss, 85 °C and phase margin at low trim codes
        (F1–F4 below; entries 39–43)
 
@@ -153,15 +154,17 @@ name their run.
        loop bench ran code 10000 only.
      - breaks phase_margin
      - ``stab`` sweeps codes 00000/10000/11111 and −40/27/85 °C inside each corner (54 cases).
-       Amplifier resized (entries 39–43 of ``doc/failures.md``), and a 35 pF MIM capacitor across
-       the driver's degeneration resistor gives phase lead at heavy load: worst PM_FIGURE.
+       Amplifier resized (entries 39–43 of ``doc/failures.md``), and a 44 pF MIM capacitor across
+       the driver's degeneration resistor gives phase lead at heavy load. Worst 46.96° on the
+       extracted core (ff_hot, code 00000, 27 °C, 1 mA, 10 mΩ), after the wiring of the drawn
+       amplifier took 7.7° (entries 47–48); the 50° aim is missed.
      - ``phase_margin``; crossing ``ff_27c_1v8``
    * - F2
      - PSRR 38.3 dB at ss, 85 °C, 1.4 V: X and EAO follow VSTORE through the output conductance
        of MN2O and MP4.
      - breaks psrr_1k
      - Cascode MC2 on the X side, output mirror at W 28 L 7; ``psrr`` sweeps −40/27/85 °C inside
-       each corner: worst PSRR_FIGURE.
+       each corner: worst 42.5 dB (ss_cold corner, extracted core); the 43 dB aim is missed.
      - ``psrr_1k``; crossing ``ss_hot_1v4``
    * - F3
      - Amplifier gain 43.2 dB at ss_cold and 40.3 dB at ss, 85 °C, 1.4 V; load regulation
