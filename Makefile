@@ -1,5 +1,3 @@
-# POCAL build and tests. Needs PDK_ROOT (the folder holding sky130A), xschem, ngspice,
-# iverilog and the signoff command; `make setup` installs the Python packages used.
 SHELL := /bin/bash
 CELLS := nvc adiode bmr ea gdrv pass ladder tcomp
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
@@ -7,7 +5,7 @@ PYTHON ?= python3
 PDK ?= sky130A
 export PDK
 
-.PHONY: all netlists rtl layout layout-png test setup chain crossings clean check-env
+.PHONY: all netlists rtl layout layout-png test chain crossings clean check-env
 
 all: netlists rtl layout
 

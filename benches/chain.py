@@ -166,7 +166,8 @@ def hold_image(run_dir, code):
     """Icarus image of the logic that starts holding `code`, as after a trim."""
     image = os.path.join(run_dir, "trim_hold.vvp")
     command = ["iverilog", "-g2012", "-s", "trim_hold", f"-DHOLD_CODE=5'b{code:05b}", "-o", image,
-               os.path.join(ROOT, "rtl", "trim_sar.sv"), os.path.join(ROOT, "benches", "trim_hold.sv")]
+               os.path.join(ROOT, "rtl", "trim_sar.sv"), os.path.join(ROOT, "rtl", "trim_cosim.sv"),
+               os.path.join(ROOT, "benches", "trim_hold.sv")]
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
         raise RunError(f"iverilog failed: {result.stderr.strip()}")

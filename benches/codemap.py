@@ -1,11 +1,4 @@
 #!/usr/bin/env python3
-"""Reduces the codemap bench's log to the code map's figures: the least and the largest step
-of VOUT from one code to the next, and VOUT at both ends, all in mV.
-
-Usage (as a sign-off post script, run in the project's root):
-    python3 benches/codemap.py [RUN_DIR]
-RUN_DIR defaults to $SIGNOFF_DIR; the deck's log is RUN_DIR/run.log.
-"""
 import os
 import sys
 

@@ -1,7 +1,3 @@
-"""Draws a GDS as a small PNG for the documents: python layout_png.py CELL.gds OUT.png
-
-Run with a Python that has the klayout module ($PYTHON_EXE).
-"""
 import os
 import sys
 

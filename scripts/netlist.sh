@@ -1,7 +1,4 @@
 #!/usr/bin/env bash
-# Netlists one xschem leaf schematic into build/xschem/CELL.spice as a .subckt
-# named after the cell, and fails loudly when xschem leaves no usable netlist.
-# Usage: scripts/netlist.sh xschem/CELL.sch build/xschem
 set -euo pipefail
 sch=$1; out=$2
 cell=$(basename "$sch" .sch)

@@ -39,7 +39,7 @@ def main(argv):
     ax2.plot([1e3 * t for t in t_st], v_st, lw=0.8, color="tab:orange")
     ax2.set_ylabel("VSTORE (V)")
     ax2.set_xlabel("time from the store's release (ms)")
-    ax1.set_title("POCAL chain: beam model to VOUT, 20 uA load (schematic)")
+    ax1.set_title("POCAL chain: beam model to VOUT, 20 uA load (ea and ladder extracted)")
     fig.tight_layout()
     fig.savefig(argv[3])
     print(f"wrote {argv[3]}")

@@ -130,6 +130,7 @@ def test_hold_image_holds_its_code_through_clock_edges(tmp_path, code):
     build = subprocess.run(
         ["iverilog", "-g2012", "-s", "tb", f"-DHOLD_CODE=5'b{code:05b}", "-o", str(tmp_path / "tb.vvp"),
          os.path.join(spicerun.ROOT, "rtl", "trim_sar.sv"),
+         os.path.join(spicerun.ROOT, "rtl", "trim_cosim.sv"),
          os.path.join(spicerun.ROOT, "benches", "trim_hold.sv"), str(tmp_path / "tb.sv")],
         capture_output=True, text=True)
     assert build.returncode == 0, build.stderr

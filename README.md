@@ -10,7 +10,8 @@ Its distinctive technique is the load-tracking current-mirror gate drive: the pa
 follows the load (low crossover and good phase margin at light load) up to a cap set by the
 degeneration resistor. The rectifier's switches are 5 V devices; everything else is 1.8 V
 devices. Leaf cells are xschem schematics, the levels above them SPICE, and the trim logic
-synthesisable SystemVerilog co-simulated in ngspice through d_cosim.
+synthesisable SystemVerilog co-simulated in ngspice through d_cosim. The error amplifier and
+the trim ladder are drawn in Magic Tcl, and the macro's rows simulate them extracted.
 
 ```
              VNVC               VSTORE (22 µF off-chip, shunt-limited at 1.8 V)
@@ -33,30 +34,36 @@ synthesisable SystemVerilog co-simulated in ngspice through d_cosim.
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/pocal.toml` on 2026-12-21, in
-`.ci/run` on a clean clone (verdict SIGNOFF OPEN; its log gives 132 s for the rows and 6 s
-for the fault; the whole `.ci/run` took 2 min 25 s wall and 12.9 CPU-minutes on 8 cores; a
-run in the working tree gave the same figures), simulated from the
-**schematic** netlists of the leaf cells (no layout is drawn yet); the worst value over the
-row's corners and mismatch samples is given, with the others in brackets. The table was
-typed from that run's `build/signoff/pocal/spec/table.md`, labelled by reading each record.
+Every figure below comes from one `.ci/run` on a clean clone on 2026-12-22, which ran
+`signoff run` on `signoff/ea.toml` (SIGNOFF PASS), `signoff/ladder.toml` (SIGNOFF PASS) and
+`signoff/pocal.toml` (SIGNOFF OPEN: every built row met, the rows of the model, the logic and
+the flow not built yet). In the macro's run `ea` and `ladder` are the **extracted layouts**
+(Magic, capacitance only) and the other six cells are **schematics** with estimated wire
+loads; signoff's table labels every status of this kind-models configuration "on the
+schematic". The worst value over the row's corners and mismatch samples is given, with the
+others in brackets. The table was typed from that run's `spec/table.md` and `values.csv`,
+labelled by reading each record.
 
 | row | limit | figure | where | status |
 |---|---|---|---|---|
-| `vout_trimmed` | ≤ 10 mV | 6.01 mV | ff_hot, sample 5 of 10 (tt 3.3–5.1, ss_cold 3.6–4.9) | met |
-| `phase_margin` | ≥ 45° | 47.6° | ff_hot (tt 50.1, ss_cold 56.4) | met |
-| `startup_overshoot` | ≤ 10 mV | 0.32 mV | ff_hot | met |
-| `startup_settle` | ≤ 100 µs | 93.4 µs | ss_cold, 5 mA | met |
+| `vout_trimmed` | ≤ 10 mV | 4.22 mV | ss_cold, sample 9 of 10 (tt 2.32–3.43, ff_hot 2.00–3.69) | met |
+| `phase_margin` | ≥ 45° | 46.96° | ff_hot, code 00000, 27 °C, 1 mA, 10 mΩ (tt 49.36, ss_cold 52.98) | met |
+| `startup_overshoot` | ≤ 10 mV | 0.005 mV | tt | met |
+| `startup_settle` | ≤ 100 µs | 95.5 µs | ss_cold (tt 29.3, ff_hot 4.8) | met |
 | `bias_startup` | ≥ 0.2 µA | 0.337 µA | ss_cold | met |
-| `psrr_1k` | ≥ 40 dB | 40.9 dB | ss_cold (tt 47.3, ff_hot 48.3) | met |
-| `psrr_1k_stretch` | ≥ 50 dB (stretch) | 40.9 dB | ss_cold | missed (stretch, gates nothing) |
-| `efficiency` | ≥ 70 % | 94.2 % | ff_hot, 1.6 V (tt 95.2, ss_cold 96.0) | met |
+| `psrr_1k` | ≥ 40 dB | 42.5 dB | ss_cold, −40 °C (tt 50.9–53.6, ff_hot 54.2–56.0) | met |
+| `psrr_1k_stretch` | ≥ 50 dB (stretch) | 42.5 dB | ss_cold | missed (stretch, gates nothing) |
+| `efficiency` | ≥ 70 % | 94.1 % | ff_hot, 1.6 V (tt 95.2, ss_cold 96.0) | met |
 | `efficiency_stretch` | ≥ 85 % at tt (stretch) | 95.2 % | tt, 1.6 V | met |
-| `quiescent` | ≤ 25 µA at tt | 22.9 µA | tt | met |
-| `trim_typical` | ≤ 4 mV at tt | 0.64 mV | tt (code 16) | met |
-| `trim_mismatch` | ≤ 4 mV, 10 samples | 1.87 mV | tt, sample 2 | met |
-| `chain_typical` | ≤ 10 mV at tt | 4.29 mV | tt | met |
-| `chain_corners` | ≤ 10 mV | 6.79 mV | ff_hot (tt 4.29, ss_cold 2.63) | met |
+| `quiescent` | ≤ 25 µA at tt | 24.0 µA | tt | met |
+| `trim_typical` | ≤ 4 mV at tt | 0.89 mV | tt | met |
+| `trim_mismatch` | ≤ 4 mV, 10 samples | 1.73 mV | tt, sample 10 | met |
+| `chain_typical` | ≤ 10 mV at tt | 1.91 mV | tt | met |
+| `chain_corners` | ≤ 10 mV | 1.91 mV | tt (ss_cold 1.45, ff_hot 0.30) | met |
+| `chain_store_rise` (project) | ≥ 0 mV | 8.6 mV | ff_hot (tt 27.2, ss_cold 35.3) | met |
+| `chain_shunt_off` (project) | ≤ 1 µA | 0.21 µA | ff_hot (tt 0.13, ss_cold 0.03) | met |
+| `code_map_monotonic` (project) | ≥ 0.1 mV | 2.16 mV | ss_cold (tt 2.17, ff_hot 2.17) | met |
+| `code_map_step` (project) | ≤ 4.64 mV | 2.77 mV | ff_hot (tt 2.77, ss_cold 2.77) | met |
 | `model_agreement` | ≤ 2 mV | — | — | not built yet (pending) |
 | `logic_bench` | 0 failures | — | — | not built yet (pending) |
 | `logic_reset` | 0 unknown outputs | — | — | not built yet (pending) |
@@ -64,35 +71,75 @@ typed from that run's `build/signoff/pocal/spec/table.md`, labelled by reading e
 | `flow_setup_slack` | ≥ 0 ns | — | — | not built yet (pending) |
 | `flow_hold_slack` | ≥ 0 ns | — | — | not built yet (pending) |
 
+The drawn cells, each from its own configuration in the same run (extracted, capacitance
+only; zero DRC errors in KLayout's and Magic's rules, LVS match):
+
+| cell | row | limit | figure | area |
+|---|---|---|---|---|
+| `ea` | `ea_gain` | ≥ 45 dB | 45.26 dB at ss_cold (tt 47.99, ff_hot 46.08) | `ea.area_um2` = 3796.6 µm² |
+| `ladder` | `ladder_span` | ≥ 6 % | 6.36 % at tt (ss_cold and ff_hot 6.36) | `ladder.area_um2` = 17671 µm² |
+
+![The drawn error amplifier](doc/ea_layout.png)
+
+The amplifier (`layout/ea.tcl`): from the top, the output mirror MP3/MP4 (ABBA), the tail
+mirror with the bias diode at its centre, the input pair in an ABBA row of two-finger units,
+the cascode MC2, and the two NMOS mirror rows (ABBA); every row has a shorted dummy at each
+end, and the nets run on metal3 trunks at the left.
+
+![The drawn trim ladder](doc/ladder_layout.png)
+
+The ladder (`layout/ladder.tcl`): 291 unit resistors in one array of four rows, each row
+folded so that its two halves interleave, with a dummy at each end; the tap tree under the
+array, the code buffers at the left and CFF at the right.
+
 ![VOUT and VSTORE against time, whole chain at tt](doc/chain_tt.png)
 
-The plot is `make chain` at tt on 2026-12-21 (the chain bench from the schematic netlists:
-trim code 16, then 22 ms of beam drive): VOUT stays at 604.2–604.3 mV with the 20 µA load
-while the store charges from 1.600 V to 1.628 V, rippling at twice the beam frequency.
+The plot is `make chain` at tt on 2026-12-22 (`ea` and `ladder` extracted, the other cells
+schematic): the macro's own trim ends on code 18, then over 22 ms of beam drive VOUT holds
+601.9 mV with the 20 µA load while the store charges from 1.600 V to 1.627 V, rippling at
+twice the beam frequency.
 
 Corners: tt (1.6 V, 27 °C), ss_cold (ss, 1.4 V, −40 °C, resistors and capacitors high),
 ff_hot (ff, 1.8 V, 85 °C, low). `vout_trimmed` trims each sample at 27 °C, 1.6 V, 1 mA and
-then sweeps 0/0.1/1/5 mA × 1.4/1.6/1.8 V × −40/27/85 °C itself. The planted fault
-(`tests/faults/narrow_pg_diode.patch`, the PG diode ten times too narrow) is caught by
-`phase_margin`: in the same run's fault check, the patched copy's phase margin fell to
-−11.7° … −26.5° over the three corners.
+then sweeps 0/0.1/1/5 mA × 1.4/1.6/1.8 V × −40/27/85 °C itself; `stab` sweeps codes 00000,
+10000 and 11111 and −40/27/85 °C inside each corner, and `psrr` the temperatures. The chain
+runs the macro with its trim logic: at tt one transient (trim, then the beam run); at the
+other corners the trim runs at 27 °C and a second run starts with the logic holding that
+code. The planted faults are caught in the same run: `tests/faults/narrow_pg_diode.patch`
+(the PG diode ten times too narrow) by `phase_margin` (−24.5° … −25.8° over the three
+corners), and `tests/faults/open_row_joint.patch` (a missing contact where the ladder's
+string steps to the next row of the array) by the ladder's LVS.
 
-Open items, each with its figure and reason in `signoff/pending`: the rows of the model, the
-logic bench and the flow (not built yet); the layout core, the datasheet and the remaining
-planted faults (not built yet); the corner crossings (not run yet); and budgets of the plan
-that no locked row names and that the first cut misses: line regulation (1.49 mV against
-0.7 mV), the amplifier's gain and EAO pole on the first cut, the bleeder's margin over the
-pass device's leakage at ff, 85 °C (2.0 times against 3), and the stretch rejection.
+The corner crossings (`make crossings`, outside CI) are recorded in `doc/crossings.md`.
+On 2026-12-22 every bench ran at the six crossings (slow and cold; fast and hot at 1.4 V;
+slow-cold and fast-hot with the passives flipped; ss, 85 °C, 1.4 V; ff, 27 °C, 1.8 V) and
+every row that holds at all corners was met there. The narrowest were the phase margin,
+46.96° at ff, 27 °C, 1.8 V (the loop bench sweeps temperature itself, so this is the ff_hot
+case), and the rejection, 42.5 dB at the slow crossings. The quiescent current, a row set at
+typical alone, reached 40.4 µA at ff, 85 °C, 1.4 V, where the bleeder follows the pass
+leakage.
+
+Open items, each with its figure and reason in `signoff/pending`: the model, the logic bench,
+the reset test and the flow with their rows, the circuit fault that moves a model figure, the
+logic fault and the datasheet (not built yet); and budgets that no locked row names: line
+regulation (1.39 mV against 0.7 mV), the EAO pole, the ½ LSB share of the trim budget (which
+cannot hold with margin on the ±6 % span), the active diode's stress figure (printed, not yet
+gated), the phase-margin and rejection aims (47.0° and 42.5 dB against 50° and 43 dB), and the
+stretch rejection.
 
 CPU time of one run of each bench at tt (`/usr/bin/time signoff sim signoff/pocal.toml BENCH
---corner tt --samples 0`, user + system, 2026-12-21; a benchmark, not a timed test):
+--corner tt --samples 0`, user + system, 2026-12-22, one after another while `make
+crossings` ran beside them; the one-minute load average was 1.1–2.1 on 8 cores). The
+extracted ladder's 2,100 wiring capacitors make the loop and trim benches several times
+slower than on the schematic. A benchmark, not a timed test:
 
-| chain | reg | stab | startup | psrr | eff | iq | trim |
-|---|---|---|---|---|---|---|---|
-| 62 s | 13 s | 5.3 s | 17.7 s | 2.6 s | 6.4 s | 2.7 s | 10.8 s |
+| chain | reg | stab | startup | psrr | eff | iq | trim | codemap |
+|---|---|---|---|---|---|---|---|---|
+| 226 s | 97 s | 164 s | 38 s | 7.9 s | 11.6 s | 13.1 s | 99.7 s | 54.8 s |
 
-The plan's budget is ≤ 3 min a bench run and about 15 minutes for the whole run; the whole
-run, with 30 mismatch runs of `reg`, 10 of `trim` and the fault's reruns, took 2 min 18 s.
+The whole clean-clone `.ci/run` took 37 min wall and 172 CPU-minutes, with `make crossings`
+running beside it for most of that time; the macro's rows took 1673 s and its fault check
+269 s.
 
 ## Tools this project needs
 
@@ -103,18 +150,23 @@ run, with 30 mismatch runs of `reg`, 10 of `trim` and the fault's reruns, took 2
   specification's lock). **Only a last line of `SIGNOFF PASS` is signed off.** `SIGNOFF OPEN`
   means every miss is listed, with its figure and reason, in `signoff/pending`; the design is
   not signed off while that list holds a row.
-- SKY130 (`$PDK_ROOT/sky130A`), ngspice 45 with d_cosim and Icarus Verilog, xschem, Python 3.
+- SKY130 (`$PDK_ROOT/sky130A`), ngspice 45 with d_cosim and Icarus Verilog, xschem, Magic
+  (the drawn core), KLayout's Python module (`$PYTHON_EXE`, for the layout pictures), Python 3.
 
-## Two commands
+## Commands
 
 On a fresh machine with the tools above (each installs the Python packages it uses):
 
-- `make chain`: the main job. Builds the netlists and the trim logic, runs the whole chain at
-  typical from the beam model (the trim first, then 22 ms of beam drive into the 1.6 V store
-  with a 20 µA load), prints VOUT, the store voltage and the rectifier's efficiency, and
-  writes `build/chain_tt.png` (VOUT and VSTORE against time).
+- `make chain`: the main job. Builds the netlists, the drawn core and the trim logic, runs the
+  whole chain at typical from the beam model (the macro's own trim at 1 mA, then 22 ms of
+  beam drive into the store from 1.6 V with a 20 µA load), prints VOUT, the store voltage and
+  the rectifier's efficiency, and writes `build/chain_tt.png` (VOUT and VSTORE against time).
 - `make test`: builds everything and runs the tests (`.ci/run` calls it, then `signoff run`
   on each configuration in `signoff/`).
+- `make crossings`: each bench once at the six corner crossings, outside CI, into
+  `doc/crossings.md`.
+- `make layout` writes the drawn cells to `build/layout/`, and `make layout-png` their pictures
+  in `doc/`.
 
 While designing, `scripts/sim.sh BENCH [CORNER]` runs one bench at one corner.
 
@@ -124,8 +176,10 @@ While designing, `scripts/sim.sh BENCH [CORNER]` runs one bench at one corner.
 |---|---|
 | `xschem/` | the eight leaf cells (`nvc`, `adiode`, `bmr`, `ea`, `gdrv`, `pass`, `ladder`, `tcomp`); `gen/ladder.py` generates the ladder's schematic |
 | `spice/pocal.spice` | the levels above the leaves: `rect`, `regulator`, and the macro `pocal` |
+| `layout/` | Magic Tcl scripts of the drawn cells (`ea.tcl`, `ladder.tcl`) and their shared primitives (`draw.tcl`) |
 | `rtl/` | `trim_sar.sv` (the trim search) and `trim_cosim.sv` (its d_cosim view) |
-| `benches/` | one plain ngspice deck per figure group, and `figures.py`, which reduces a deck's raw cases to the figures |
-| `signoff/` | the configuration, the locked limits, and `pending` |
+| `benches/` | plain ngspice decks; `chain.py` and `startup.py`, command benches of two ngspice runs each; `figures.py` and `codemap.py`, which reduce a deck's raw cases to the figures |
+| `signoff/` | the configurations (`pocal`, `ea`, `ladder`), the locked limits, and `pending` |
+| `crossings/` | the corners of the crossings run by `make crossings` |
 | `tests/` | unit tests, test inputs (`cases/`) and planted faults (`faults/`) |
-| `doc/` | `design_review.rst`, `failures.md` |
+| `doc/` | `design_review.rst`, `failures.md`, `crossings.md`, the plots |
