@@ -39,9 +39,9 @@ decks, not kept) or `signoff sim` of a bench, as each entry says; none is a sign
    device from its W 2 diode (Vth 53 mV higher, 3.8 µA for 6). Cause: the kit's models are
    chosen by the instance's total width. Fix: ratios are built from identical units (mult on
    a kit device, or repeated instances), no instance wider than 100 µm.
-7. **Pass-device leakage far above the plan's estimate.** A 2 mm pfet_01v8_lvt pass at
+7. **Pass-device leakage far above its first estimate.** A 2 mm pfet_01v8_lvt pass at
    L 0.35 µm leaked about 256 µA at ff, 85 °C, 1.8 V with Vsg = 0, and VOUT rose to 1.79 V at
-   no load (the plan estimated 0.1–3.5 µA). Fix: pass and PG diode at L 1 µm; the 2 mm array
+   no load (0.1–3.5 µA had been estimated). Fix: pass and PG diode at L 1 µm; the 2 mm array
    then leaks about 1.9 µA against the 6 µA bleeder there.
 8. **Error-amplifier loads with too much Vgs.** nfet mirror loads of W 2 L 4 had Vgs 0.80 V at
    ff, 85 °C, which put the input pair in triode. Fix: W/L 2 (W 8 L 4).
@@ -67,8 +67,8 @@ decks, not kept) or `signoff sim` of a bench, as each entry says; none is a sign
     the preamp gain dominating. Fix: 16 µm² latch inputs and 4 µm² cross-coupled devices:
     0.53 mV on 20 samples.
 15. **FB pole of the 1 MΩ ladder.** The string's 140 kΩ Thevenin resistance into about
-    0.5 pF of amplifier input gives about 2.2 MHz, below the 3 MHz of the plan. Fix: the
-    plan's reserve, a 2.1 pF MIM capacitor from VOUT to FB, which makes the divider flat.
+    0.5 pF of amplifier input gives about 2.2 MHz, below the 3 MHz budget. Fix: the
+    reserve, a 2.1 pF MIM capacitor from VOUT to FB, which makes the divider flat.
 16. **False comparator glitches from a coarse time step.** A threshold ramp with 5 ns steps
     showed 10 ns glitches of CMP after clock edges that vanish at 0.2 ns steps. Fix:
     thresholds are read mid-cycle, not at the first transition.
@@ -215,7 +215,7 @@ and a second pass array held at Vsg = 0 (schematic, not kept), and from `signoff
     Fix: the schematic now holds the drawn units, and the driver was retuned (entry 48).
 48. **Driver retuned against the start-up.** On a reduced loop bench (codes 00000 and 10000,
     27 and 85 °C, 1 and 5 mA, 10 mΩ) on the extracted core at ff_hot: CS of 8, 24 and 32 MIM
-    units gave 38.3°, 43.2° and 40.0° (the lead is needed at 5 mA, but more of it raises the
+    units gave 38.3°, 43.2° and 40.0° (some lead is needed at 5 mA, but more of it raises the
     5 mA crossover); MMD W 8 alone 43.5°; RS L 24 gave 49.1° but settled in 116 µs at ss_cold
     (limit 100 µs), since a larger RS lowers the current MMD can sink while the store ramps
     under 5 mA; RS L 30 left 161 mV of EAO headroom. Chosen: RS L 21 (10.5 kΩ), CS 20 units
