@@ -42,7 +42,8 @@ the flow not built yet). In the macro's run `ea` and `ladder` are the **extracte
 loads; signoff's table labels every status of this kind-models configuration "on the
 schematic". The worst value over the row's corners and mismatch samples is given, with the
 others in brackets. The table was typed from that run's `spec/table.md` and `values.csv`,
-labelled by reading each record.
+labelled by reading each record. A second clean-clone `.ci/run`, of the final commit, gave
+the same figures in every row.
 
 | row | limit | figure | where | status |
 |---|---|---|---|---|
@@ -137,9 +138,9 @@ slower than on the schematic. A benchmark, not a timed test:
 |---|---|---|---|---|---|---|---|---|
 | 226 s | 97 s | 164 s | 38 s | 7.9 s | 11.6 s | 13.1 s | 99.7 s | 54.8 s |
 
-The whole clean-clone `.ci/run` took 37 min wall and 172 CPU-minutes, with `make crossings`
-running beside it for most of that time; the macro's rows took 1673 s and its fault check
-269 s.
+The first clean-clone `.ci/run` took 37 min wall and 172 CPU-minutes with `make crossings`
+running beside it; the second, with nothing else running, took 27 min 43 s wall and 158
+CPU-minutes on 8 cores (the macro's rows 1202 s, its fault check 257 s).
 
 ## Tools this project needs
 
