@@ -4,7 +4,7 @@ import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from figures import FigureError, read_wrdata, worst_deviation  # noqa: E402
+from figures import FigureError, emit, read_wrdata, worst_deviation  # noqa: E402
 import spicerun  # noqa: E402
 from spicerun import ROOT, RunError  # noqa: E402
 
@@ -221,10 +221,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        figures = main()
-    except (FigureError, RunError) as error:
-        print(f"chain: {error}", file=sys.stderr)
-        sys.exit(1)
-    for key, value in figures.items():
-        print(f"{key} = {value:.6g}")
+    sys.exit(emit("chain", main, (FigureError, RunError)))

@@ -2,7 +2,7 @@
 import os
 import sys
 
-from figures import FigureError, parse_cases
+from figures import FigureError, emit, parse_cases
 
 CODES = 32
 
@@ -53,14 +53,7 @@ def main(argv):
     if not run_dir:
         print("codemap: no run folder (give RUN_DIR or set SIGNOFF_DIR)", file=sys.stderr)
         return 2
-    try:
-        result = figures(run_dir)
-    except FigureError as error:
-        print(f"codemap: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return emit("codemap", lambda: figures(run_dir))
 
 
 if __name__ == "__main__":

@@ -207,6 +207,18 @@ def figures(bench, run_dir):
     return BENCHES[bench](cases, run_dir)
 
 
+def emit(tag, compute, errors=(FigureError,)):
+    """Prints the figures that compute() returns; on one of `errors`, says why and returns 1."""
+    try:
+        result = compute()
+    except errors as error:
+        print(f"{tag}: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
 def main(argv):
     if len(argv) not in (2, 3):
         print("usage: figures.py BENCH [RUN_DIR]", file=sys.stderr)
@@ -215,14 +227,7 @@ def main(argv):
     if not run_dir:
         print("figures: no run folder (give RUN_DIR or set SIGNOFF_DIR)", file=sys.stderr)
         return 2
-    try:
-        result = figures(argv[1], run_dir)
-    except FigureError as error:
-        print(f"figures: {argv[1]}: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return emit(f"figures: {argv[1]}", lambda: figures(argv[1], run_dir))
 
 
 if __name__ == "__main__":

@@ -5,7 +5,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import figures  # noqa: E402
 import spicerun  # noqa: E402
-from figures import FigureError  # noqa: E402
+from figures import FigureError, emit  # noqa: E402
 from spicerun import RunError  # noqa: E402
 
 CIRCUIT = """
@@ -99,10 +99,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        result = main()
-    except (FigureError, RunError) as error:
-        print(f"startup: {error}", file=sys.stderr)
-        sys.exit(1)
-    for key, value in result.items():
-        print(f"{key} = {value:.6g}")
+    sys.exit(emit("startup", main, (FigureError, RunError)))

@@ -368,3 +368,14 @@ def test_stab_refuses_a_garbled_margin_and_a_six_case_log(tmp_path):
     (tmp_path / "run.log").write_text(_stab_log(pms[:12], ugfs[:6], gms[:6]))
     with pytest.raises(f.FigureError):
         f.figures("stab", str(tmp_path))
+
+
+def test_emit_prints_figures_or_fails(capsys):
+    assert f.emit("x", lambda: {"gain_db": 45.26, "pole_mhz": 0.51}) == 0
+    assert capsys.readouterr().out == "gain_db = 45.26\npole_mhz = 0.51\n"
+
+    def broken():
+        raise f.FigureError("no case of 'vout' in the log")
+    assert f.emit("codemap", broken) == 1
+    captured = capsys.readouterr()
+    assert captured.out == "" and "codemap: no case of 'vout'" in captured.err
