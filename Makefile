@@ -5,7 +5,7 @@ PYTHON ?= python3
 PDK ?= sky130A
 export PDK
 
-.PHONY: all netlists rtl layout layout-png test chain crossings clean check-env
+.PHONY: all netlists rtl layout layout-png test chain crossings model-sweeps datasheet-plots clean check-env
 
 all: netlists rtl layout
 
@@ -63,3 +63,15 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl | check-env
 layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/ea.gds doc/ea_layout.png
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/ladder.gds doc/ladder_layout.png
+
+# Real-number model: the sweeps too long for CI (code map, trim search over 1000 comparator
+# offsets, VOUT over temperature), recorded with their date and command in runs/.
+model-sweeps: all
+	mkdir -p runs
+	$(PYTHON) scripts/model_sweeps.py runs/model_sweeps.md
+
+# Datasheet curves: the macro's benches at the three corners (and eff over the store voltage),
+# drawn into doc/*.png; build/datasheet/curves.txt names the runs.
+datasheet-plots: all
+	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) scripts/datasheet_plots.py

@@ -48,6 +48,7 @@ foreach tc -40 27 85
   option temp=$tc
   ac dec 10 100 10k
   let rej = -db(v(VOUT)/v(VSTORE))
+  wrdata psrr_$tc rej
   * a fresh name in each analysis' plot: a failed measure leaves nothing, and the run is void
   meas ac p1k find rej at=1k
   echo "psrr_1k_db = $&p1k"

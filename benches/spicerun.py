@@ -68,14 +68,17 @@ def check_log(text, name):
 
 
 def run_ngspice(deck, run_dir):
-    """Runs one deck in the run folder; returns its log (also left as DECK.log)."""
+    """Runs one deck in the run folder; returns its output, then its errors (DECK.log, DECK.err)."""
     name = os.path.splitext(os.path.basename(deck))[0]
     log = os.path.join(run_dir, name + ".log")
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=run_dir, stdout=handle,
-                                stderr=subprocess.STDOUT)
-    with open(log, errors="replace") as handle:
-        text = handle.read()
+    notes = os.path.join(run_dir, name + ".err")
+    # stderr apart: ngspice's convergence notes would otherwise split the echoed lines
+    with open(log, "w") as out, open(notes, "w") as err:
+        result = subprocess.run(["ngspice", "-b", deck], cwd=run_dir, stdout=out, stderr=err)
+    text = ""
+    for path in (log, notes):
+        with open(path, errors="replace") as handle:
+            text += handle.read()
     if result.returncode != 0:
         raise RunError(f"{name}: ngspice exit {result.returncode} (see {log})")
     check_log(text, name)

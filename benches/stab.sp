@@ -90,6 +90,16 @@ foreach code 00000 10000 11111
         let tl = (tv*ti - 1)/(tv + ti + 2)
         let tdb = db(tl)
         let tph = 180/pi*cph(tl)
+        * curve of one case for the datasheet
+        if $code = 10000
+          if $tc = 27
+            if $rl = 600
+              if $re = 0.01
+                wrdata loop_gain tdb tph
+              end
+            end
+          end
+        end
 
         * sentinels in this analysis' plot: a measure that finds nothing leaves them in place
         let fc_first = -1

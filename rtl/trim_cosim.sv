@@ -1,8 +1,7 @@
-// trim_cosim: the d_cosim view of trim_sar for ngspice (Icarus, simulation="ivlng").
-// One input vector and one output vector, so that the bit order is the same for every
-// co-simulator. d_cosim lists a vector's bits MSB first:
-//   inputs  IN  = {TRIM_EN, TRIM_CLK, RST_N, CMP}
-//   outputs OUT = {TRIM_DONE, TRIM_CODE[4], ..., TRIM_CODE[0]}
+// one input and one output vector, so that every co-simulator sees the same bit order;
+// d_cosim lists a vector's bits MSB first:
+//   IN  = {TRIM_EN, TRIM_CLK, RST_N, CMP}
+//   OUT = {TRIM_DONE, TRIM_CODE[4], ..., TRIM_CODE[0]}
 `timescale 1ns / 1ps
 module trim_cosim (
     input  logic [3:0] IN,

@@ -1,16 +1,3 @@
-// trim_sar: successive-approximation search of the 5-bit regulator trim code.
-// VSTORE domain, one clock (TRIM_CLK, 100 kHz from the tester).
-//
-// RST_N low (asynchronous) sets TRIM_CODE = 10000 (mid scale) and clears TRIM_DONE.
-// TRIM_EN high starts a search from code 10000. For each bit, MSB to LSB: the bit is set,
-// the regulator settles for 4 TRIM_CLK cycles, and on the 4th rising edge the bit is kept if
-// CMP is high (VOUT below the tester's target) or cleared otherwise; the next lower bit is set
-// on that same edge. TRIM_DONE rises with the last decision (20 cycles after the start).
-// TRIM_EN low holds the code (and TRIM_DONE); a new search needs TRIM_EN low, then high.
-//
-// CMP comes from the trim comparator (tcomp), which decides on every rising TRIM_CLK edge and
-// holds its result until the next one: the value sampled here on edge n is the decision of
-// edge n-1, taken 3 cycles (30 us) after the bit was set.
 `timescale 1ns / 1ps
 module trim_sar (
     input  logic       TRIM_CLK,
@@ -47,6 +34,8 @@ module trim_sar (
           wait_cnt <= wait_cnt + 2'd1;
         end else begin
           wait_cnt <= 2'd0;
+          // tcomp decides on every rising edge and holds, so the CMP taken here is the
+          // decision of the edge before, 3 cycles (30 us) after the bit was set
           if (!CMP) TRIM_CODE[bit_idx] <= 1'b0;
           if (bit_idx == 3'd0) begin
             state     <= HOLD;

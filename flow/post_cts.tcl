@@ -1,0 +1,9 @@
+# port budgets from the built tree
+set ::clock_tree_built 1
+read_sdc $::env(TRIM_SAR_SDC)
+estimate_parasitics -placement
+
+repair_timing_helper
+
+detailed_placement
+check_placement -verbose

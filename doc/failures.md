@@ -220,3 +220,22 @@ and a second pass array held at Vsg = 0 (schematic, not kept), and from `signoff
     (limit 100 µs), since a larger RS lowers the current MMD can sink while the store ramps
     under 5 mA; RS L 30 left 161 mV of EAO headroom. Chosen: RS L 21 (10.5 kΩ), CS 20 units
     (44 pF), MMD W 10: 46.96° worst on the full bench, start-up 95.5 µs at ss_cold.
+
+## The real-number model and its bench
+
+49. **Echoed lines split by convergence notes.** The model bench's ladder run (32 codes) read
+    31 ratios at tt: ngspice's "dynamic gmin stepping" notes went to stderr in the same file
+    and cut one `case` line in two. Fix: `benches/spicerun.py` keeps stderr in its own file
+    (DECK.err) and checks both.
+50. **A slow amplifier sweep.** The amplifier's block run (FB swept ±20 mV in 50 µV steps at
+    three rails) took 2 min 16 s at tt under signoff, where a plain ngspice run took 3 s:
+    under signoff's HSPICE-compatible init every point needed gmin stepping, with the whole
+    rectifier and its floating beam terminals loading IB_AD. Fix: the active diode alone
+    loads IB_AD with VNVC held low, and FB steps 0.1 mV over ±10 mV (about 30 s at tt, still
+    with gmin steps; the amplifier spans its whole output range within ±8 mV).
+51. **Table overflow.** At ss_cold the gate driver's sweep left 1401 points, more than the
+    1024 the model held; Icarus dropped the writes past the end without a message and one
+    grid point read NaN. Fix: tables of 2048 points, and the bench refuses a longer table.
+52. **Slow model sweeps.** The trim search over 1000 comparator offsets ran for minutes in
+    Icarus, each VOUT scanning its tables point by point. Fix: the tables are searched by
+    halving (1000 searches in seconds).
