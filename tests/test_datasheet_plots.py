@@ -39,14 +39,14 @@ def test_columns_refuse_garbled_mismatched_and_missing_files(name, vectors):
 
 
 def test_model_bench_known_answer():
-    assert plots.trim_code(cases("model_grid.log")) == 18
-    points = plots.transistor_points(cases("regulator.log"), 1.6)
+    assert plots.trim_code(cases("model_grid.txt")) == 18
+    points = plots.transistor_points(cases("regulator.txt"), 1.6)
     assert [round(current, 4) for current, _ in points] == [0.0, 0.1002, 1.0006, 4.9878]
     assert points[2][1] == pytest.approx(0.600348892, abs=1e-12)
     assert points[3][1] == pytest.approx(0.5985355, abs=1e-12)
 
 
-@pytest.mark.parametrize("name", ["regulator_missing.log", "regulator_garbled.log", "absent"])
+@pytest.mark.parametrize("name", ["regulator_missing.txt", "regulator_garbled.txt", "absent"])
 def test_transistor_points_refuse_missing_and_garbled_lines(name):
     with pytest.raises(FigureError):
         plots.transistor_points(cases(name), 1.6)
@@ -54,19 +54,19 @@ def test_transistor_points_refuse_missing_and_garbled_lines(name):
 
 def test_trim_code_refuses_a_log_without_one():
     with pytest.raises(FigureError):
-        plots.trim_code(cases("regulator.log"))
+        plots.trim_code(cases("regulator.txt"))
 
 
 def test_loop_figures_take_the_lower_margin_in_both_orders():
-    assert plots.loop_figures(cases("stab_run.log")) == (51.5, 314.471)
-    assert plots.loop_figures(cases("stab_swapped.log")) == (51.5, 314.471)
+    assert plots.loop_figures(cases("stab_run.txt")) == (51.5, 314.471)
+    assert plots.loop_figures(cases("stab_swapped.txt")) == (51.5, 314.471)
     with pytest.raises(FigureError):
-        plots.loop_figures(cases("stab_missing.log"))
+        plots.loop_figures(cases("stab_missing.txt"))
 
 
 def test_printed_efficiency_known_answer_and_bad_logs():
-    assert plots.printed(plots.read_text(case("eff_run.log")), "eff_pct", 1, "eff") == [94.3926]
-    for name in ("eff_garbled.log", "eff_twice.log"):
+    assert plots.printed(plots.read_text(case("eff_run.txt")), "eff_pct", 1, "eff") == [94.3926]
+    for name in ("eff_garbled.txt", "eff_twice.txt"):
         with pytest.raises(FigureError):
             plots.printed(plots.read_text(case(name)), "eff_pct", 1, name)
 
