@@ -45,7 +45,10 @@ status of this kind-models configuration "on the schematic". `model_agreement` c
 **real-number model** with those transistors, the logic rows come from **Icarus** and the
 flow rows from the **stock OpenROAD flow**. The worst value over the row's corners and
 mismatch samples is given, with the others in brackets. The table was typed from that run's
-`spec/table.md` and `values.csv`, labelled by reading each record.
+`spec/table.md` and `values.csv`, labelled by reading each record. A clean-clone `.ci/run`
+the same day, of the sources as they stand (only this paragraph and one failure note came
+after it), ended `SIGNOFF PASS` for `signoff/pocal.toml`,
+`signoff/ea.toml` and `signoff/ladder.toml`, and its `values.csv` for the macro is identical.
 
 | row | limit | figure | where | status |
 |---|---|---|---|---|
@@ -158,7 +161,9 @@ slower than on the schematic. A benchmark, not a timed test:
 The benches added since, timed as wall time of `signoff sim` with other work beside them: the
 model bench 67 s at tt, the logic bench 1.8 s, and the flow 102–115 s on 2 cores.
 
-The first clean-clone `.ci/run` took 37 min wall and 172 CPU-minutes with `make crossings`
+The clean-clone `.ci/run` with the model, logic and flow benches took 34 min 46 s wall and
+184 CPU-minutes on 8 cores (the macro's rows 1354 s, its three fault checks 510 s). Before
+them, the first clean-clone `.ci/run` took 37 min wall and 172 CPU-minutes with `make crossings`
 running beside it; the second, with nothing else running, took 27 min 43 s wall and 158
 CPU-minutes on 8 cores (the macro's rows 1202 s, its fault check 257 s).
 

@@ -239,3 +239,6 @@ and a second pass array held at Vsg = 0 (schematic, not kept), and from `signoff
 52. **Slow model sweeps.** The trim search over 1000 comparator offsets ran for minutes in
     Icarus, each VOUT scanning its tables point by point. Fix: the tables are searched by
     halving (1000 searches in seconds).
+53. **Test inputs left out of the clone.** The first clean-clone `.ci/run` with the datasheet
+    curves failed in `make test`: three tests read inputs named `*.log`, which the project's
+    `.gitignore` leaves out, so they were never committed. Fix: the inputs are `.txt` files.
