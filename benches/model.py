@@ -95,13 +95,7 @@ REGULATOR = """
 vsup vsrc 0 1.6
 rsup vsrc VSTORE 0.1
 cstore VSTORE 0 22u
-vref vrefs 0 {{vref}}
-rvref vrefs VREF 1k
-vtrim vtrims 0 0.6
-rvtrim vtrims VTRIM 100
-rten TRIM_EN 0 1k
-rclk TRIM_CLK 0 1k
-ccmp CMP 0 5f
+""" + spicerun.IDLE_TESTER_PINS + """ccmp CMP 0 5f
 """ + CODE_SOURCES + """
 xreg VSTORE 0 VOUT VREF VTRIM TRIM_EN TRIM_CLK C4 C3 C2 C1 C0 CMP IB_AD FB FB regulator
 xrect BP BN VSTORE 0 IB_AD rect

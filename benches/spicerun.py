@@ -11,6 +11,18 @@ IMAGE_ARGUMENT = 'sim_args=["$ROOT/build/rtl/trim_cosim.vvp"]'
 FAILURE = re.compile(r"error|not available|can not be reused|aborted|too small", re.IGNORECASE)
 
 
+# The reference and the tester's pins with the trim idle, each through its source impedance.
+# For templates that go through str.format, so the corner's {vref} is written with its braces
+# doubled.
+IDLE_TESTER_PINS = """vref vrefs 0 {{vref}}
+rvref vrefs VREF 1k
+vtrim vtrims 0 0.6
+rvtrim vtrims VTRIM 100
+rten TRIM_EN 0 1k
+rclk TRIM_CLK 0 1k
+"""
+
+
 class RunError(Exception):
     """A simulation could not be set up, did not run or did not finish."""
 

@@ -17,13 +17,7 @@ cstore VSTORE 0 22u
 * reset from the chip, with 5 ns edges, through 1 kohm
 vrst rsts 0 {reset}
 rrst rsts RST_N 1k
-vref vrefs 0 {{vref}}
-rvref vrefs VREF 1k
-vtrim vtrims 0 0.6
-rvtrim vtrims VTRIM 100
-rten TRIM_EN 0 1k
-rclk TRIM_CLK 0 1k
-
+""" + spicerun.IDLE_TESTER_PINS + """
 * the beam at rest across its terminals
 cbeam BP BN 26.5n
 

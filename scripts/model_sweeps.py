@@ -21,7 +21,7 @@ SOURCES = [os.path.join(ROOT, "model", "regulator_model.sv"),
            os.path.join(ROOT, "model", "model_sweeps.sv")]
 
 
-def run_temperature(folder, code=None):
+def run_temperature(folder, code=None, draws=None):
     """The sweeps on the parameters measured in one run folder; returns its cases."""
     image = os.path.join(folder, "model_sweeps.vvp")
     built = subprocess.run(["iverilog", "-g2012", "-DMEASURED", "-I", folder, "-s", "model_sweeps",
@@ -29,6 +29,7 @@ def run_temperature(folder, code=None):
     if built.returncode != 0:
         raise FigureError(f"iverilog: {built.stderr.strip()}")
     command = ["vvp", "-n", image] + ([f"+code={code}"] if code is not None else [])
+    command += [f"+draws={draws}"] if draws is not None else []
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0 or "model_sweeps done" not in result.stdout:
         raise FigureError(f"the sweeps did not finish in {folder}")
