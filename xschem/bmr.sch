@@ -139,14 +139,6 @@ T {CY: MIM 6 x 6 um holds Y low on a rail ramp, so that PMOS leakage through MPY
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 900 0 0 {name=CY W=6 L=6 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1200 870 0 1 {name=l81 lab=Y}
 C {lab_pin.sym} 1200 930 0 1 {name=l82 lab=VSS}
-T {cw_pg: estimated wire load of PG to the output mirrors (about 50 um)} 1640 810 0 0 0.2 0.2 {}
-C {capa.sym} 1600 900 0 0 {name=cw_pg m=1 value=5f}
-C {lab_pin.sym} 1600 870 0 1 {name=l83 lab=PG}
-C {lab_pin.sym} 1600 930 0 1 {name=l84 lab=VSS}
-T {cw_ng: estimated wire load of NG to the NMOS mirrors (about 100 um)} 2040 810 0 0 0.2 0.2 {}
-C {capa.sym} 2000 900 0 0 {name=cw_ng m=1 value=10f}
-C {lab_pin.sym} 2000 870 0 1 {name=l85 lab=NG}
-C {lab_pin.sym} 2000 930 0 1 {name=l86 lab=VSS}
 T {MPLK: lvt W 100 L 1 (nf 10), one pass block held off (gate at its source): it leaks 1/30 of the 3 mm pass at every corner (a few % more, its Vsd being larger)} 840 1110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 1200 0 0 {name=MPLK L=1 W=100 nf=10 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 1230 0 1 {name=l87 lab=LK}

@@ -188,7 +188,3 @@ C {lab_pin.sym} 1620 1970 0 1 {name=l119 lab=VSTORE}
 C {lab_pin.sym} 1580 2000 0 0 {name=l120 lab=PG}
 C {lab_pin.sym} 1620 2030 0 1 {name=l121 lab=VOUT}
 C {lab_pin.sym} 1620 2000 0 1 {name=l122 lab=VSTORE}
-T {cw_pgbus: estimated wire load, gate bus along the 30 blocks (about 1.5 mm met2 over the VSTORE-biased n-well and source straps)} -60 2290 0 0 0.2 0.2 {}
-C {capa.sym} 0 2400 0 0 {name=cw_pgbus m=1 value=150f}
-C {lab_pin.sym} 0 2370 0 1 {name=l81 lab=PG}
-C {lab_pin.sym} 0 2430 0 1 {name=l82 lab=VSTORE}
