@@ -118,8 +118,8 @@ C {lab_pin.sym} 2020 570 0 1 {name=l69 lab=ON}
 C {lab_pin.sym} 1980 600 0 0 {name=l70 lab=OFF}
 C {lab_pin.sym} 2020 630 0 1 {name=l71 lab=VSS}
 C {lab_pin.sym} 2020 600 0 1 {name=l72 lab=VSS}
-T {MPI4: pfet_01v8_hvt W 30 L 0.15 gate driver: charges the switch gate (about 1 pF) in a few ns; hvt, as a pfet_01v8 of this size leaked 0.93 uA at ff, 85 C, 1.8 V while the switch was on} 40 810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 900 0 0 {name=MPI4 L=0.15 W=30 nf=6 model=pfet_01v8_hvt spiceprefix=X}
+T {MPI4: pfet_01v8_hvt W 3 L 0.15 gate driver: turns the switch off over tens of ns; at W 30 the gate rose in about 1 ns and its kick through the switch's Cgd lifted VNVC 114 mV above a 1.8 V store (1.914 V on the 1.8 V comparator inputs, tt), against 30 mV at W 3; hvt, as a pfet_01v8 leaked 0.93 uA at ff, 85 C, 1.8 V while the switch was on} 40 810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 900 0 0 {name=MPI4 L=0.15 W=3 nf=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 20 930 0 1 {name=l73 lab=GSW}
 C {lab_pin.sym} -20 900 0 0 {name=l74 lab=ON}
 C {lab_pin.sym} 20 870 0 1 {name=l75 lab=VSTORE}
