@@ -1,4 +1,4 @@
-POCAL ladder_span: trim reach of the ladder alone, from its tap ratio at codes 0 and 31
+POCAL ladder_span: trim reach of the ladder, from its tap ratio at codes 0 and 31, and its ends against the designed taps
 
 * store: bench supply through 0.1 ohm
 vsup vsrc 0 {vdd}
@@ -24,11 +24,11 @@ rc0 c0s C0 1k
 
 xlad VSTORE 0 VOUT FB C4 C3 C2 C1 C0 ladder
 
-* next stage: the amplifier's FB-side input device (W 30 L 1, bulk at its source), 3 uA of
-* tail from VSTORE, drain held near its mirror diode's 0.66 V
-xmp2 D2 FB TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
-itail VSTORE TAIL 3u
-vd2 D2 0 0.66
+* next stage: the error amplifier itself, FB on its input, VREF 0.5 V, 1 uA of bias out of IB
+vref VREF 0 {vref}
+iib IB 0 1u
+rib IB 0 50meg
+xea VSTORE 0 IB VREF FB EAO SU ea
 
 .control
 set num_threads=1
@@ -54,5 +54,14 @@ end
 echo "span_pct = $&span"
 echo "k0 = $&k0"
 echo "k31 = $&k31"
+
+* ends against the designed taps, k(c) = (259 - c)/291, in units of the string
+let err0 = abs(k0 - 259/291)*291
+let err31 = abs(k31 - 228/291)*291
+let end_err = err0
+if err31 > err0
+  let end_err = err31
+end
+echo "end_error_units = $&end_err"
 .endc
 .end
