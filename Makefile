@@ -43,11 +43,11 @@ build/rtl/trim_cosim.vvp: $(RTL_SRC)
 	@mkdir -p build/rtl
 	iverilog -g2012 -s trim_cosim -o $@ $(RTL_SRC)
 
-# Drawn core: each block from its script layout/NAME.tcl (the ladder and the error amplifier,
-# sharing the primitives of layout/draw.tcl), written by Magic as build/layout/NAME.mag (with its
+# Drawn blocks: each from its script layout/NAME.tcl (the ladder, the error amplifier, the pass
+# device, the gate driver and the reference, sharing the primitives of layout/draw.tcl), written by Magic as build/layout/NAME.mag (with its
 # device cells) and NAME.gds. Magic reads the script with stdin from /dev/null, so that a failing
 # script ends the run instead of waiting at the prompt.
-LAYOUTS := ladder ea
+LAYOUTS := ladder ea pass gdrv bmr
 PYTHON_EXE ?= python3
 
 layout: $(LAYOUTS:%=build/layout/%.gds)
@@ -61,8 +61,7 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl | check-env
 
 # Pictures of the drawn blocks for the documents (KLayout in batch, from the GDS).
 layout-png: layout
-	$(PYTHON_EXE) scripts/layout_png.py build/layout/ea.gds doc/ea_layout.png
-	$(PYTHON_EXE) scripts/layout_png.py build/layout/ladder.gds doc/ladder_layout.png
+	for cell in $(LAYOUTS); do $(PYTHON_EXE) scripts/layout_png.py build/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; done
 
 # Real-number model: the sweeps too long for CI (code map, trim search over 1000 comparator
 # offsets, VOUT over temperature), recorded with their date and command in runs/.

@@ -63,8 +63,8 @@ vten TRIM_EN 0 0
 vbl IBL 0 {vout}
 vout VOUT 0 {vout}
 xbmr VSTORE 0 TRIM_EN IB_AD IB_EA IB_TC IBL bmr
-xea VSTORE 0 IB_EA VREF FB EAO ea
-xgd VSTORE 0 EAO PG gdrv
+xea VSTORE 0 IB_EA VREF FB EAO SU ea
+xgd VSTORE 0 EAO PG SU gdrv
 xpass VSTORE PG VOUT pass
 vnvc VNVC 0 0
 xad VNVC VSTORE 0 IB_AD adiode
@@ -81,7 +81,8 @@ vdrv VSTORE_D 0 1.6
 vpas VSTORE 0 1.6
 veao EAO 0 0
 vout VOUT 0 {vout}
-xgd VSTORE_D 0 EAO PG gdrv
+rsu SU 0 1meg
+xgd VSTORE_D 0 EAO PG SU gdrv
 xpass VSTORE PG VOUT pass
 
 .control

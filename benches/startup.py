@@ -47,6 +47,8 @@ vc2 C2 0 0
 vc1 C1 0 0
 vc0 C0 0 0"""
 
+# The reference's current is read where it leaves the cell: IB_AD (a 1:1 copy of the core's
+# branch) into the active diode's bias diode, a schematic device that keeps its name.
 # The logic cannot be restarted within one ngspice run, so both power-ups share one
 # transient. RST_N is released 10 us after each ramp. The 5 mA load joins while the rail is
 # down, and VOUT discharges through it before the second ramp.
@@ -55,13 +57,13 @@ POWER_UP = CIRCUIT.format(
     reset="pwl(0 0 110u 0 110.005u {vdd} 400u {vdd} 400.005u 0 1110u 0 1110.005u {vdd})",
     load="pwl(0 0 400u 0 400.1u 1)") + """
 .control
-save v(VOUT) v(VSTORE) @m.xdut.xreg.xbmr.xmn1.msky130_fd_pr__nfet_01v8[id]
+save v(VOUT) v(VSTORE) @m.xdut.xrect.xad.xmnb.msky130_fd_pr__nfet_01v8[id]
 tran 50n 1400u 0 0.5u
 wrdata vout_startup v(VOUT)
 echo "case wave 0 wave=vout_startup load=none start=0 ramp_end=100e-6 stop=400e-6"
 echo "case wave 0 wave=vout_startup load=5mA start=1000e-6 ramp_end=1100e-6 stop=1400e-6"
-meas tran ib1 find @m.xdut.xreg.xbmr.xmn1.msky130_fd_pr__nfet_01v8[id] at=100u
-meas tran ib2 find @m.xdut.xreg.xbmr.xmn1.msky130_fd_pr__nfet_01v8[id] at=1100u
+meas tran ib1 find @m.xdut.xrect.xad.xmnb.msky130_fd_pr__nfet_01v8[id] at=100u
+meas tran ib2 find @m.xdut.xrect.xad.xmnb.msky130_fd_pr__nfet_01v8[id] at=1100u
 echo "case ibias $&ib1 load=none"
 echo "case ibias $&ib2 load=5mA"
 .endc

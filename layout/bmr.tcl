@@ -5,7 +5,7 @@
 source [file join [file dirname [info script]] draw.tcl]
 
 # units (fingers) of each device, as mult (nf for MPLK) in xschem/bmr.sch
-set count {MN1 2 MN2 16 MNEA 4 MNTC 4 MNBL 14 MNBK 90 MP1 2 MP2 2 MPAD 2 MPLK 10}
+set count {MN1 2 MN2 16 MNEA 4 MNTC 4 MNBL 7 MNBK 90 MP1 2 MP2 2 MPAD 2 MPLK 10}
 
 # devices: model, W and L of one unit (um), then drain, gate and source
 set devices {

@@ -1,5 +1,6 @@
 # ea: symmetrical OTA, drawn from the kit's device generators in matched rows with dummies at
-# their ends. Run by `make layout` in build/layout.
+# their ends, and the start-up flag's two devices beside them. Run by `make layout` in
+# build/layout.
 
 source [file join [file dirname [info script]] draw.tcl]
 
@@ -13,10 +14,12 @@ set devices {
     MN1  nfet_01v8     12   6 1 2 1  D1   D1   VSS
     MN1O nfet_01v8     12   6 1 2 1  EAO  D1   VSS
     MN2  nfet_01v8     12   6 1 2 1  D2   D2   VSS
-    MN2O nfet_01v8     12   6 1 2 1  NC   D2   VSS
+    MN2O nfet_01v8     12 5.7 1 2 1  NC   D2   VSS
     MC2  nfet_01v8_lvt 20 0.5 1 2 2  X    D2   NC
     MP3  pfet_01v8_lvt 28   7 1 2 1  X    X    VSTORE
     MP4  pfet_01v8_lvt 28   7 1 2 1  EAO  X    VSTORE
+    MSU  nfet_01v8    1.5   6 1 1 1  SU   D1   VSS
+    MPSU pfet_01v8_lvt 0.42 4 1 1 1  SU   IB   VSTORE
 }
 
 # rows, bottom to top: the devices interleaved in it (one or two) and its body net (VSS is
@@ -37,8 +40,8 @@ set TRACK 0.65
 set TAP_TO_DIFF 1.5
 set WELL_GAP 2.0
 set TRUNK 1.0
-set TRUNK_ORDER {VSTORE VSS IB VREF FB EAO TAIL D1 D2 X NC}
-set PORTS {VSTORE VSS IB VREF FB EAO}
+set TRUNK_ORDER {VSTORE VSS IB VREF FB EAO TAIL D1 D2 X NC SU}
+set PORTS {VSTORE VSS IB VREF FB EAO SU}
 
 # unit order: ABBA for equal counts, else the smaller device spread through the larger
 proc interleave {a na b nb} {
@@ -77,6 +80,15 @@ foreach {name model w l mult split nf drain gate source} $devices {
         w [expr {double($w) / $split / $nf}] drain $drain gate $gate source $source]
 }
 
+proc make_cell {name top} {
+    global device cells
+    set d [dict get $device $name]
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__[dict get $d model] \
+        w [dict get $d w] l [dict get $d l] nf [dict get $d nf] guard 0 topc $top botc [expr {!$top}]]
+    if {$cell ni $cells} { lappend cells $cell }
+    dict set device $name cell $cell
+}
+
 # unit cells, gate contacts above unless the row's second gate net takes them below
 set cells {}
 foreach {group body} $rows {
@@ -87,14 +99,11 @@ foreach {group body} $rows {
     }
     if {[llength $gates] > 2} { error "row $group has more than two gate nets" }
     foreach name $group {
-        set top [expr {[lsearch $gates [dict get $device $name gate]] == 0}]
-        set d [dict get $device $name]
-        set cell [magic::gencell_makecell sky130::sky130_fd_pr__[dict get $d model] \
-            w [dict get $d w] l [dict get $d l] nf [dict get $d nf] guard 0 topc $top botc [expr {!$top}]]
-        if {$cell ni $cells} { lappend cells $cell }
-        dict set device $name cell $cell
+        make_cell $name [expr {[lsearch $gates [dict get $device $name gate]] == 0}]
     }
 }
+make_cell MSU 1
+make_cell MPSU 1
 foreach cell $cells {
     set diff [expr {[string match *pfet* $cell] ? "pdiff" : "ndiff"}]
     set box_diff($cell) [measure $cell $diff]
@@ -242,10 +251,43 @@ foreach {group body} $rows {
         to_trunk $gate $first $gate_y
     }
 
+    dict set row_x0 $group $x0
+    dict set row_top $group $top
     set tap_below $tap_above
     set last_body $body
     set y [expr {$tap_above + 0.25}]
 }
+
+# a device on its own: a tap below, tied to the source strip on metal1, and the drain and
+# gate taken to their trunks. Returns the right end of its diffusion.
+proc lone {name x bottom tap_y drain_y} {
+    global device box_diff box_gate
+    set cell [dict get $device $name cell]
+    lassign $box_diff($cell) dx1 dy1 dx2 dy2
+    lassign $box_gate($cell) gx1 gy1 gx2 gy2
+    set oy [expr {$bottom - $dy1}]
+    place $cell [expr {$x - $dx1}] $oy
+    set right [expr {$x + $dx2 - $dx1}]
+
+    body_tap [dict get $device $name source] [expr {$x - 0.3}] [expr {$right + 0.3}] $tap_y
+    vwire metal1 [expr {$right - 0.145}] $tap_y [expr {$bottom + 0.2}] 0.23
+    via1 [expr {$x + 0.145}] $drain_y
+    to_trunk [dict get $device $name drain] [expr {$x + 0.145}] $drain_y
+    set gate_x [expr {($x + $right) / 2.0}]
+    set gate_y [expr {$oy + ($gy1 + $gy2) / 2.0}]
+    via1 $gate_x $gate_y
+    to_trunk [dict get $device $name gate] $gate_x $gate_y
+    return $right
+}
+
+# start-up flag, in the free corner left of the MP1/MP2 row between its tracks and its upper
+# gate line: MSU on the substrate, MPSU in that row's well, drains on one SU line. MSU is
+# centred 0.15 um above that line, so that its D1 line clears the via at the IB trunk.
+set y [expr {[dict get $row_top {MP1 MP2}] - 2.5}]
+set x [lone MSU 0.3 [expr {$y - 0.6}] [expr {$y - 1.35}] $y]
+set x [expr {$x + 1.3}]
+lone MPSU $x [expr {$y - 0.21}] [expr {$y - 0.75}] $y
+rect nwell [expr {$x - 0.6}] [expr {$y - 1.3}] [dict get $row_x0 {MP1 MP2}] [expr {$y + 1.0}]
 
 # trunks, at least 1 um long so that a net with one tap still meets the metal3 area rule
 dict for {net ys} $trunk_y {

@@ -16,8 +16,8 @@ cw_vnvc VNVC VSS 30f
 * minimum load, out of VOUT.
 .subckt regulator VSTORE VSS VOUT VREF VTRIM TRIM_EN TRIM_CLK C4 C3 C2 C1 C0 CMP IB_AD FBL FBE
 xbmr VSTORE VSS TRIM_EN IB_AD IB_EA IB_TC VOUT bmr
-xea VSTORE VSS IB_EA VREF FBE EAO ea
-xgd VSTORE VSS EAO PG gdrv
+xea VSTORE VSS IB_EA VREF FBE EAO SU ea
+xgd VSTORE VSS EAO PG SU gdrv
 xpass VSTORE PG VOUT pass
 xlad VSTORE VSS VOUT FBL C4 C3 C2 C1 C0 ladder
 xtc VSTORE VSS IB_TC VOUT VTRIM TRIM_CLK TRIM_EN CMP tcomp

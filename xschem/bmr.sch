@@ -89,8 +89,8 @@ C {lab_pin.sym} 20 570 0 1 {name=l47 lab=TRIM_ENB}
 C {lab_pin.sym} -20 600 0 0 {name=l48 lab=TRIM_EN}
 C {lab_pin.sym} 20 630 0 1 {name=l49 lab=VSS}
 C {lab_pin.sym} 20 600 0 1 {name=l50 lab=VSS}
-T {MNBL: 14 units (7x MN1): PTAT bleeder of 3.5 uA from VOUT at 27 C, the minimum load of the gate drive (its 0.6 V drain keeps it saturated)} 440 510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 600 0 0 {name=MNBL L=2 W=8 nf=1 mult=14 model=nfet_01v8 spiceprefix=X}
+T {MNBL: 7 units (3.5x MN1): PTAT bleeder of 1.8 uA from VOUT at 27 C, the minimum load of the gate drive (its 0.6 V drain keeps it saturated); 14 units cost 1.8 uA more of quiescent current for no gain in regulation, as the leakage at ff, 85 C is met by MNBK} 440 510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 600 0 0 {name=MNBL L=2 W=8 nf=1 mult=7 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 570 0 1 {name=l51 lab=IBL}
 C {lab_pin.sym} 380 600 0 0 {name=l52 lab=NG}
 C {lab_pin.sym} 420 630 0 1 {name=l53 lab=VSS}

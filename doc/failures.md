@@ -242,3 +242,68 @@ and a second pass array held at Vsg = 0 (schematic, not kept), and from `signoff
 53. **Test inputs left out of the clone.** The first clean-clone `.ci/run` with the datasheet
     curves failed in `make test`: three tests read inputs named `*.log`, which the project's
     `.gitignore` leaves out, so they were never committed. Fix: the inputs are `.txt` files.
+
+## The regulator drawn, and its margin
+
+54. **Amplifier gain read on a load it does not have.** With `ea_gain` driving the drawn
+    `gdrv` and `pass` instead of copied driver devices, A1 at ss_cold and 5 mA fell to
+    42.5 dB (limit 45): the real driver needs EAO at 1.111 V there, and MP4 is left with
+    0.29 V of Vsd. Longer (L 10, 14) or shorter (L 4, 5) output mirrors did worse at that EAO
+    (scratch decks, schematic amplifier). Fix: the driver's MMD became an lvt device at L 0.5,
+    which needs about 0.1 V less EAO (entry 57).
+55. **Phase margin lost to the drawn pass and driver.** With `pass` and `gdrv` extracted, the
+    worst phase margin fell from 47.2° to 45.5° (ff_hot, `signoff sim` of `stab`): 0.69 pF of
+    wiring on PG and 4 % more CS from Magic's MIM extraction. Fix: entry 57.
+56. **Systematic offset of the amplifier.** The macro's mid code gave 595.9 mV at tt against
+    the ladder's 598.9 mV. The amplifier's block run showed −2.3 mV of input offset at 1 mA:
+    MN2O, under the cascode MC2, sat at 0.17 V of Vds against 0.65 V on its diode MN2 and
+    carried 4.2 % less current (scratch DC deck, schematic, tt). Widening MN2O does not fit
+    the drawn row, whose gate strap assumes one unit height. Fix: MN2O at L 5.7, which moved
+    the offset at 1 mA to +0.3 mV at tt, −1.3 mV at ss_cold and +1.5 mV at ff_hot.
+57. **Phase margin against start-up settling.** A larger RS gained phase margin only at the
+    cost of start-up settling at ss_cold (entry 48). The 5 mA power-up at ss_cold charged VOUT
+    at about 8 mA after the ramp, because PG cannot fall below I·RS/N + Vds(MMD): the pass's
+    Vsg at a 1.4 V store is what limits the current, not the amplifier. Three attempts on the
+    extracted pass and amplifier (scratch decks of `stab` and `ea_gain` at ff_hot and ss_cold,
+    schematic driver):
+    (1) PG diode W 30 with RS halved (N = 100, same N/RS): phase margin 48.7° → 54.3° at
+    1 mA, but A1 at ss_cold and 5 mA 43.7 dB;
+    (2) MMD lvt L 0.5 with N = 67 and RS L 6: phase margin 50.0–50.6° and A1 45.3–45.9 dB
+    at both ends of EAO, but start-up settling 99.8 µs at ss_cold (`signoff sim`, schematic
+    driver);
+    (3) as (2), with MB, a switch across RS that the amplifier's start-up flag SU turns on
+    while D1 is starved (VOUT below about 0.51 V): start-up settling 45.8 µs at ss_cold.
+    Chosen: (3).
+58. **A measure reused across two transients.** The stress bench first read the coarse peak
+    after the second `tran`, whose plot no longer held it ("RHS invalid"). Fix: the coarse
+    peak is copied into the constants plot before the second run.
+59. **A ratio taken over a whole sweep.** The driver's mirror ratio, first computed as
+    i(vout)/i(vdrv) over the EAO sweep, divided by zero where the driver was off and voided
+    the run under the narrow-diode fault. Fix: the driver's current is read at the 5 mA point
+    and the ratio taken there.
+60. **A switch edge that kicked the rectifier node.** With the store held at 1.8 V the
+    highest VNVC was 1.913 V at tt, converged to 1 mV over largest steps of 1, 0.5 and
+    0.25 µs (scratch copies of `eff`): the active diode's W 30 gate driver turned the switch
+    off in about 1 ns, and the gate edge coupled through the switch's Cgd. A 1 pF MIM on VNVC
+    only brought it to 1.886 V. Fix: the turn-off device at W 3 (1.830 V, efficiency
+    unchanged at 95.34 %).
+61. **Substrate-tap distance in the driver.** Magic's LU.3 (p-diffusion within 15 µm of an
+    n-tap) failed at the top of the 15 µm PG diode, whose only tap row was below it. Fix: an
+    n-tap column beside the whole strip.
+62. **MIM contacts too close to the capacitor.** In `bmr` the metal3 landing of a MIM top-plate
+    via was 0.9 µm from the capacitor (capm.11 and capm.2b). Fix: the landing moved 5.6 µm from
+    the capacitor's centre.
+63. **MIM plates left open.** The track extension to each plate in `bmr` started at the row's
+    right end, but the track stops at its last strip, which left a gap and failed LVS. Fix:
+    the extension is drawn from the row's start.
+64. **Loads with no layout fail a drawn block's row.** The reference's start-up bench with the
+    `adiode` and `tcomp` cells as loads failed as "has no layout yet" under its configuration
+    of kind analog. Fix: their bias-input devices are copied into the bench, and the item is
+    listed as a tool limit in `signoff/pending` (`bmr_startup_loads`).
+65. **A stale layout under a rerun script.** Rerunning `layout/bmr.tcl` in a folder that still
+    held `bmr.mag` drew over the old cell (two resistor columns, LVS shorts). The Makefile's
+    rule deletes the cell first; scratch runs must too.
+66. **Fault patches tied to exact lines.** Resizing the PG diode and the bleeder moved the
+    table and schematic lines that `narrow_pg_diode.patch` and `double_bleeder.patch` edit, and
+    the fault checks failed with "hunk FAILED". Fix: both patches were made again from the
+    present files; a patch must be remade whenever the lines it edits change.
