@@ -253,3 +253,140 @@ name their run.
        2.16–2.78 mV. Any span of 6 % or more over 31 codes needs a mean step of 2.32 mV, so half
        the largest step cannot be 1.16 mV with margin on the span; the trim rows hold.
      - ``ladder_span``; ``trim_mismatch``; ``signoff/pending`` (``trim_step_budget``)
+
+Review of the finished specification
+------------------------------------
+
+The landed design was read as netlists, benches and recorded runs, and the second release's
+plan was given to a reviewer with no part in it. The cases below were then run on the design
+as it now stands; figures marked "sign-off" come from the ``signoff run`` of 2026-12-22 named in
+README, Results (extracted ``ea``, ``ladder``, ``pass``, ``gdrv`` and ``bmr``).
+
+Loop margin and start-up
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Poles of the extracted loop at code 10000 (scratch AC deck built from the sign-off run's
+``stab`` decks; each figure is where the stage's phase has turned by 45° from its low-frequency
+value):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, load
+     - Output pole
+     - EAO node
+     - Driver stage (PG)
+   * - tt, 0.1 mA
+     - 61 Hz
+     - 0.33 MHz
+     - 0.54 MHz
+   * - tt, 5 mA
+     - 1.45 kHz
+     - 0.34 MHz
+     - 9.8 MHz
+   * - ss_cold, 0.1 mA
+     - 62 Hz
+     - 0.25 MHz
+     - 0.77 MHz
+   * - ss_cold, 5 mA
+     - 1.47 kHz
+     - 0.31 MHz
+     - 12 MHz
+   * - ff_hot, 0.1 mA
+     - 61 Hz
+     - 0.53 MHz
+     - 0.45 MHz
+   * - ff_hot, 5 mA
+     - 1.43 kHz
+     - 0.38 MHz
+     - 8.6 MHz
+
+At light load the PG node (about 15 pF of pass gate on a diode that carries the load over the
+mirror ratio) is the second pole; at 5 mA it is far out and the EAO node, with the lead of CS
+across RS, sets the margin. The worst case is code 00000 at 1 mA, where both meet near the
+crossover. The PG pole grows with the diode's share of the load current, so the mirror ratio
+was cut from 200:1 to 67:1 (PG diode W 45), with RS cut in the same ratio so that the cap on
+the loop's transconductance, N/RS, stays near 17 mS.
+
+Start-up settling at ss_cold with 5 mA was not limited by the amplifier's slew or the
+reference's start but by headroom: VOUT charged at about 8 mA after the ramp, because PG cannot
+fall below I·RS/N + Vds(MMD), and at a 1.4 V store that leaves the pass too little Vsg for more
+current. A larger RS (more margin) therefore meant a slower start. The change of design is a
+switch MB across RS, turned on by a start-up flag SU from the amplifier: a small device on D1
+(MSU) against a 50 nA source (MPSU) raises SU while D1 is starved, that is while FB is more than
+about 75 mV below VREF (VOUT below about 0.51 V). During the start the pass gets the whole
+store less Vds(MMD); the flag falls before VOUT reaches the band, and the loop settles with RS
+in place. In regulation and in every small-signal bench MB is off. The driver's MMD became an
+lvt device at L 0.5 so that the amplifier's output stays within the range where its gain holds
+at both ends (about 0.34 V at ff, 85 °C, light load, and 1.0 V at ss, −40 °C, 1.4 V, 5 mA).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 32 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - G1
+     - ``ea_gain`` loaded the amplifier with a copy of the gate driver that had drifted from the
+       cell.
+     - risks ``ea_gain``
+     - The bench drives the drawn ``gdrv`` and ``pass`` cells (``signoff/ea.toml`` lists them).
+       With the real driver A1 fell to 42.5 dB at ss_cold, 5 mA (failures 54); with the lvt
+       driver it is 45.54 dB worst (ff_hot, 0.1 mA), sign-off of ``signoff/ea.toml``. The
+       ladder's bench now loads FB with the drawn ``ea`` instead of a copy of its input
+       device. ``bmr_startup`` still holds copies of the undrawn loads' bias devices, because
+       signoff fails a row whose bench holds a cell with no layout (``signoff/pending``,
+       ``bmr_startup_loads``).
+     - ``ea_gain``; ``ladder_span``
+   * - G2
+     - ``device_stress`` open with no row; VNVC 1.874 V at ff_hot, a spike said to move with
+       the time step.
+     - erodes margin
+     - The spike is real and converged (1.913 V at tt with the store held at 1.8 V, within 1 mV
+       over largest steps of 1, 0.5 and 0.25 µs): the switch's fast turn-off edge kicked VNVC
+       through its Cgd. The turn-off device was cut from W 30 to W 3 (failures 60). Sign-off:
+       1.830 V worst, 0.23 mV change when the step is halved.
+     - project rows ``device_stress``, ``device_stress_step``
+   * - G3
+     - Code map off centre: mid code 595.9 mV at tt, reach −6.8 % / +5.9 %.
+     - erodes the trim range
+     - The source was the amplifier's systematic offset (−2.3 mV at 1 mA): MN2O under the
+       cascode sat at 0.17 V of Vds against 0.65 V on its diode. MN2O at L 5.7 (failures 56).
+       Sign-off: code 00000 at 562.2 mV and 11111 at 638.6 mV at tt (−6.3 % / +6.4 %); code
+       10000 599.2 mV mean over the tt samples.
+     - project rows ``code_map_low_end``, ``code_map_high_end``
+   * - G4
+     - A slip that moves every ladder tap by one unit passed every row.
+     - false pass
+     - The ladder's bench compares the tap ratios at codes 0 and 31 with their designed unit
+       counts (259 and 228 of 291); 0.011 units worst. The slip is planted in the generator,
+       the schematic and the layout together.
+     - project row ``ladder_end_taps``; fault ``tap_map_shifted``
+   * - G5
+     - The untrimmed VOUT at code 10000 spread twice as wide as at first light, and its centre
+       moved about 4.7 mV down.
+     - erodes the trim range
+     - 40 fixed seeds of each past version of the amplifier (schematic, tt, the same driver and
+       pass) gave an input offset sigma of 2.58 mV at first light and 2.43–2.44 mV after each
+       later change: the amplifier did not double the spread. Its mean moved from +1.9 to
+       −1.6 mV with the X-side cascode, which is G3's offset, now mended. The macro's own
+       samples give 4.1–4.2 mV of sigma at VOUT in the sign-off run; the cause of the excess
+       over the amplifier alone is not found yet.
+     - README, untrimmed spread of each run; ``signoff/pending`` (``untrimmed_spread``)
+   * - H2
+     - With a lockout releasing the regulator near the end of the ramp, a 5 mA start at
+       ss_cold needs about 113 µs from VOUT at 0.
+     - breaks ``startup_settle`` (next step)
+     - Start-up bypass of RS (above): 44.8 µs after the ramp at ss_cold (sign-off), and 62.3 µs
+       from a store stepped to 1.4 V in 1 µs with VOUT at 0 (``signoff sim`` of a scratch copy
+       of ``startup``, ss_cold).
+     - ``startup_settle``
+   * - H5
+     - Quiescent current with the next step's lockout and power-good: 25.5 µA at tt.
+     - breaks ``quiescent`` (next step)
+     - The PTAT bleeder cut from 14 to 7 units: 22.31 µA at tt (sign-off), below the 23.4 µA
+       that the next step needs.
+     - ``quiescent``

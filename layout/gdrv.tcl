@@ -9,7 +9,7 @@ set size {
     MB  {type nfet_01v8 w 4 l 0.15}
     RS  {w 0.69 l 6 dummies 1}
     MPD {type pfet_01v8_lvt w 15 l 1 units 3}
-    CS  {w 32 l 32 units 30 columns 5}
+    CS  {w 32 l 32 units 36 columns 6}
 }
 proc size {device key} { dict get $::size $device $key }
 

@@ -27,8 +27,8 @@ C {lab_pin.sym} 820 -30 0 1 {name=l8 lab=VSTORE}
 C {lab_pin.sym} 780 0 0 0 {name=l9 lab=PG}
 C {lab_pin.sym} 820 30 0 1 {name=l10 lab=PG}
 C {lab_pin.sym} 820 0 0 1 {name=l11 lab=VSTORE}
-T {CS: 30 x MIM 32 x 32 um (about 66 pF) across RS - a lead in the driver gm above 1/(2 pi Rs Cs), 0.64 MHz, where MMD is degenerated (loads above 1 mA); at light load gm Rs << 1 and it does nothing; bottom plate on VSS} 740 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 400 0 0 {name=CS W=32 L=32 MF=30 model=cap_mim_m3_1 spiceprefix=X}
+T {CS: 36 x MIM 32 x 32 um (about 79 pF) across RS - a lead in the driver gm above 1/(2 pi Rs Cs), 0.53 MHz, where MMD is degenerated (loads above 1 mA); 36 units gave 51.3 deg at ff_hot where 30 gave 49.6 (scratch copies of the stab deck on the extracted driver); at light load gm Rs << 1 and it does nothing; bottom plate on VSS} 740 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 400 0 0 {name=CS W=32 L=32 MF=36 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 800 370 0 1 {name=l14 lab=NS}
 C {lab_pin.sym} 800 430 0 1 {name=l15 lab=VSS}
 T {MB: W 4 L 0.15 across RS, on while the amplifier's start-up flag SU is high: at start-up RS no longer takes the PG swing that the pass needs for its full current at a 1.4 V store, so RS is free to set the loop's transconductance cap; off (gate at VSS) in regulation} 1140 290 0 0 0.2 0.2 {}
