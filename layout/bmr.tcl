@@ -44,17 +44,6 @@ foreach {name model w l drain gate source} $devices {
     dict set device $name [dict create model $model w $w l $l drain $drain gate $gate source $source]
 }
 
-proc measure {cell layer} {
-    load $cell
-    select top cell
-    set all [box values]
-    select clear
-    select area $layer
-    set found [select bbox]
-    box values {*}$all
-    return [lmap v $found { magic::i2u $v }]
-}
-
 # one generated cell for each device and finger count
 set cells {}
 proc unit_cell {name nf} {

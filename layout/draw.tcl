@@ -49,3 +49,14 @@ proc label_port {name layer x y index} {
     label $name c $layer
     port make $index
 }
+# bounding box (um) of one layer in a cell
+proc measure {cell layer} {
+    load $cell
+    select top cell
+    set all [box values]
+    select clear
+    select area $layer
+    set found [select bbox]
+    box values {*}$all
+    return [lmap v $found { magic::i2u $v }]
+}

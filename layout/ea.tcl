@@ -63,17 +63,6 @@ proc interleave {a na b nb} {
     return $units
 }
 
-proc measure {cell layer} {
-    load $cell
-    select top cell
-    set all [box values]
-    select clear
-    select area $layer
-    set found [select bbox]
-    box values {*}$all
-    return [lmap v $found { magic::i2u $v }]
-}
-
 # units: W split over the fingers of every unit
 foreach {name model w l mult split nf drain gate source} $devices {
     dict set device $name [dict create model $model l $l nf $nf units [expr {$mult * $split}] \

@@ -13,17 +13,6 @@ set size {
 }
 proc size {device key} { dict get $::size $device $key }
 
-proc measure {cell layer} {
-    load $cell
-    select top cell
-    set all [box values]
-    select clear
-    select area $layer
-    set found [select bbox]
-    box values {*}$all
-    return [lmap v $found { magic::i2u $v }]
-}
-
 # kit devices; the MPD units are the fingers of one device
 proc mos {device nf top} {
     magic::gencell_makecell sky130::sky130_fd_pr__[size $device type] \

@@ -22,17 +22,6 @@ set FINGER 2.6
 set COMB 16
 set SPINE 3.0
 
-proc measure {cell layer} {
-    load $cell
-    select top cell
-    set all [box values]
-    select clear
-    select area $layer
-    set found [select bbox]
-    box values {*}$all
-    return [lmap v $found { magic::i2u $v }]
-}
-
 # contact area between two metals, cut arrays filled in by Magic
 proc contacts {via lower upper x1 y1 x2 y2} {
     rect $lower [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] [expr {$x2 + 0.1}] [expr {$y2 + 0.1}]
