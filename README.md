@@ -207,6 +207,11 @@ by 0.2°:
 | 214 s | 73–96 s | 162 s | 33 s | 6 s | 27 s | 6 s | 87–100 s | 33 s | 62 s | 127 s |
 
 The whole `signoff run signoff/pocal.toml` took 12 min 53 s wall (spec 754 s, faults 18 s) on 8 cores.
+A clean-clone `.ci/run` (empty HOME, commit 4b02a08 of these sources before the layout scripts'
+shared `measure` procedure, which left every drawn cell unchanged) took 17 min 14 s wall and
+103 CPU-minutes, and ended `SIGNOFF PASS` for `bmr`, `ea`, `gdrv`, `ladder` and `pass` and
+`SIGNOFF OPEN` for `pocal` (only `fuse_pattern` open); its `values.csv` for the macro is
+identical to that of the run in the table above.
 
 ## Tools this project needs
 
