@@ -54,7 +54,7 @@ C {lab_pin.sym} 20 370 0 1 {name=l25 lab=D2}
 C {lab_pin.sym} -20 400 0 0 {name=l26 lab=D2}
 C {lab_pin.sym} 20 430 0 1 {name=l27 lab=VSS}
 C {lab_pin.sym} 20 400 0 1 {name=l28 lab=VSS}
-T {MN2O: 2 x W 6 L 5.7, shorter than MN2 - under the cascode MC2 its drain sits at 0.17 V against the 0.65 V of its diode, which cut its current by 4 % and set a -2.3 mV systematic offset at 1 mA (VOUT 3 mV low at every code); L 5.7 returns the offset at 1 mA to +0.3 mV at tt, -1.3 at ss_cold, +1.5 at ff_hot, and off EAO it costs no gain} 340 290 0 0 0.2 0.2 {}
+T {MN2O: 2 x W 6 L 5.7, shorter than MN2 - under the cascode MC2 its drain sits at 0.17 V against the 0.65 V of its diode, which cut its current by 4 % and set a -2.3 mV systematic offset at 1 mA (VOUT 3 mV low at every code); L 5.65 and 5.75 gave +0.7 and -0.2 mV at tt, -0.9 and -1.6 at ss_cold, +2.0 and +1.1 at ff_hot (scratch DC decks, schematic), so L 5.7 sits near zero at tt; off EAO it costs no gain} 340 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=MN2O L=5.7 W=6 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 370 0 1 {name=l29 lab=NC}
 C {lab_pin.sym} 380 400 0 0 {name=l30 lab=D2}
@@ -78,13 +78,13 @@ C {lab_pin.sym} 1620 370 0 1 {name=l41 lab=VSTORE}
 C {lab_pin.sym} 1580 400 0 0 {name=l42 lab=X}
 C {lab_pin.sym} 1620 430 0 1 {name=l43 lab=EAO}
 C {lab_pin.sym} 1620 400 0 1 {name=l44 lab=VSTORE}
-T {MSU: W 1.5 L 6, an eighth of MN1 on D1 (0.5 uA in regulation) against the 50 nA of MPSU, so SU is low; while VOUT is far below its level FB starves D1, and SU rises once D1 carries under a tenth of its current (FB about 75 mV below VREF, VOUT near 0.51 V)} -60 690 0 0 0.2 0.2 {}
+T {MSU: W 1.5 L 6, an eighth of MN1 on D1 (0.5 uA in regulation) against the 50 nA of MPSU, so SU is low; while VOUT is far below its level FB starves D1, and SU rises once D1 carries under a tenth of its current (by hand, for a weak-inversion pair: FB about 75 mV below VREF, VOUT near 0.51 V)} -60 690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=MSU L=6 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 770 0 1 {name=l45 lab=SU}
 C {lab_pin.sym} -20 800 0 0 {name=l46 lab=D1}
 C {lab_pin.sym} 20 830 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 20 800 0 1 {name=l48 lab=VSS}
-T {MPSU: W 0.42 L 4 on IB, 50 nA pull-up of SU (a 1/20 copy of MPB): start-up flag for the gate driver's RS bypass; its current is all that the flag draws} 340 690 0 0 0.2 0.2 {}
+T {MPSU: W 0.42 L 4 on IB, about 50 nA pull-up of SU (1/19 of the W/L of MPB): start-up flag for the gate driver's RS bypass; its current is all that the flag draws} 340 690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 800 0 0 {name=MPSU L=4 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 770 0 1 {name=l49 lab=VSTORE}
 C {lab_pin.sym} 380 800 0 0 {name=l50 lab=IB}
