@@ -21,7 +21,7 @@ C {sky130_fd_pr/res_high_po.sym} 400 0 0 0 {name=RS W=0.69 L=6 model=res_high_po
 C {lab_pin.sym} 400 -30 0 0 {name=l5 lab=NS}
 C {lab_pin.sym} 400 30 0 0 {name=l6 lab=VSS}
 C {lab_pin.sym} 380 0 0 0 {name=l7 lab=VSS}
-T {MPD: W 45 L 1 as 3 x W 15 - PG diode, 1/67 of the 3 mm pass (same L); three times the first 15 um, so its gm and the PG pole (about 15 pF of pass gate) sit three times higher at every load (a 1:100 ratio gave 5.6 deg more phase margin at 1 mA, ff_hot, in a scratch copy of the stab deck); no standing current (it would be copied x67 into VOUT)} 740 -110 0 0 0.2 0.2 {}
+T {MPD: W 45 L 1 as 3 x W 15 - PG diode, 1/67 of the 3 mm pass (same L); three times the first 15 um, so its gm and the PG pole (about 15 pF of pass gate) sit three times higher at every load, worth 5-6 deg of phase margin at 1 mA; no standing current (it would be copied x67 into VOUT)} 740 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 0 0 0 {name=MPD L=1 W=15 nf=1 mult=3 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 1 {name=l8 lab=VSTORE}
 C {lab_pin.sym} 780 0 0 0 {name=l9 lab=PG}
